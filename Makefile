@@ -1,0 +1,86 @@
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/pumrix.toml
+NETLIST := build/netlist
+ANALOG_CELLS := bias preamp servo gain_core comparator track_hold out_buffer clock_gen
+XSCHEM_HOME := $(CURDIR)/build/xschem_home
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+# operating point for make channel, enc and aggressor
+CORNER ?= tt
+VDD ?=
+T ?=
+Q ?= 0.5p
+
+.PHONY: all setup netlists test logic channel enc aggressor inl model signoff flow clean
+all: netlists
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+netlists: $(ANALOG_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/range_select.spice
+
+# range selection, synthesised to the kit's cells and netlisted with their transistors
+SYNTH := build/synth
+TYPICAL_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+RANGE_SELECT_PORTS := VDD VSS clk_decide rst_n cmp9 cmp3 force force_range1 force_range0 range1 range0 sel9 sel3 sel1 bank
+
+# yosys scripts do not expand $$PDK_ROOT, so the Liberty is linked in
+$(SYNTH)/range_select.v: rtl/range_select.sv rtl/synth.ys
+	@mkdir -p $(SYNTH)
+	ln -sf $(TYPICAL_LIBERTY) $(SYNTH)/
+	yosys -q -l $(SYNTH)/range_select.log -s rtl/synth.ys
+
+$(NETLIST)/range_select.spice: $(SYNTH)/range_select.v tools/netlist_logic.py
+	@mkdir -p $(NETLIST)
+	python3 tools/netlist_logic.py $< $(KIT_SPICE) $@ --ports "$(RANGE_SELECT_PORTS)"
+
+# xschem wants a ~/.xschem even with an empty HOME
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
+	@mkdir -p $(NETLIST) $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+	  -o $(CURDIR)/$(NETLIST) -N $*.spice $(CURDIR)/$< > $(NETLIST)/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem gave no subcircuit $* (see $(NETLIST)/$*.log)"; exit 1; }
+
+test: setup netlists logic
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	bash tests/logic/run.sh
+
+# one bench at one operating point, through signoff
+SIM = signoff sim $(CONFIG) $(1) --corner $(SIGNOFF_CORNER) $(AT) --out build/sim/$(1)
+
+channel enc aggressor inl: setup netlists operating-point
+	$(call SIM,$@)
+
+model: setup netlists operating-point
+	$(call SIM,model)
+	$(PYTHON) -m pumrix.model --charge $(Q) --parameters build/sim/model/spec/model/$(SIGNOFF_CORNER)/parameters.json
+
+signoff: setup netlists
+	signoff run $(CONFIG)
+
+flow:
+	bash flow/run.sh
+
+clean:
+	rm -rf build spec
+
+.PHONY: operating-point
+operating-point:
+	@$(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" > /dev/null
+
+SIGNOFF_CORNER = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | head -1)
+AT = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | tail -n +2)

@@ -1,0 +1,30 @@
+* pumrix ENC estimate at range 9: .noise at OUT9, sampled kT/C and buffer noise, peak gain from a transient
+
+.include $ROOT/benches/front_gain.inc
+
+ileak in detector_bias 1u
+icharge in detector_bias dc 0 ac 1 pwl(0 0 200n 0 200.1n 0.1m 201n 0.1m 201.1n 0)
+
+* output buffer held in reset, for its own noise
+xbuffer vdd 0 sum buf vref ib_buf reset reset_n out_buffer
+vreset reset 0 {vdd}
+vreset_n reset_n 0 0
+cadc buf 0 2p
+
+.control
+noise v(out9) icharge dec 40 1k 10g
+setplot noise2
+let front = onoise_total
+echo "noise_out9_v = $&front"
+noise v(buf) icharge dec 40 1k 10g
+setplot noise4
+let buffer = onoise_total
+echo "noise_buffer_v = $&buffer"
+
+tran 50p 450n
+meas tran base_v find v(out9) at=199n
+meas tran low_v min v(out9) from=200n to=450n
+let gain = (base_v - low_v) / 0.1
+echo "gain_v_per_pc = $&gain"
+.endc
+.end

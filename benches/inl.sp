@@ -1,0 +1,30 @@
+* pumrix range-1 linearity: forced gain 1, 1 ns charges from 2% to 100% of 4 pC
+
+.include $ROOT/benches/channel_harness.inc
+
+vsupply vdd_source 0 {vdd}
+
+vforce force_source 0 {vdd}
+vforce1 force1_source 0 {vdd}
+vforce0 force0_source 0 0
+rforce force_source force 1k
+rforce1 force1_source force_range1 1k
+rforce0 force0_source force_range0 1k
+
+* 400 ns is 16 clock periods, so every charge sees the same sampling phase
+icharge in charge_node pwl(0 0
++ 150n 0 {150n+edge} {0.08p/charge_width} {150n+charge_width} {0.08p/charge_width} {150n+charge_width+edge} 0
++ 550n 0 {550n+edge} {0.5p/charge_width} {550n+charge_width} {0.5p/charge_width} {550n+charge_width+edge} 0
++ 950n 0 {950n+edge} {1.2p/charge_width} {950n+charge_width} {1.2p/charge_width} {950n+charge_width+edge} 0
++ 1350n 0 {1350n+edge} {2.0p/charge_width} {1350n+charge_width} {2.0p/charge_width} {1350n+charge_width+edge} 0
++ 1750n 0 {1750n+edge} {3.0p/charge_width} {1750n+charge_width} {3.0p/charge_width} {1750n+charge_width+edge} 0
++ 2150n 0 {2150n+edge} {4.0p/charge_width} {2150n+charge_width} {4.0p/charge_width} {2150n+charge_width+edge} 0)
+
+.control
+save v(clk) v(adc) v(range1) v(range0) i(vcharge)
+tran 0.5n 2260n
+set wr_singlescale
+set wr_vecnames
+wrdata inl.dat v(clk) v(adc) v(range1) v(range0) i(vcharge)
+.endc
+.end

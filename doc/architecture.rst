@@ -1,0 +1,214 @@
+Pumrix architecture
+===================
+
+Pumrix reads one 50 pF photodiode on SKY130 at 1.8 V. A transimpedance preamplifier turns the detector charge into a pulse with two poles near 40 ns. Three inverting gain stages (9, 3 and 1) take that pulse in parallel. Each is a two-stage Miller amplifier whose loop crosses over at 15 MHz and drives an RC filter that is the same in all three ranges, so the ranges share one delay and one pulse shape. A ping-pong track-and-hold samples all three filter outputs at 40 MS/s. Two comparators decide on the sampling edge whether the gain-9 and gain-3 amplifiers are still in range, the range logic picks the highest gain that is, and the held sample of that range is flipped onto the output buffer, which drives the 2 pF input of a 12-bit ADC together with a 2-bit range code. A slow servo supplies the detector leakage (10 nA to 10 uA) at the input, so the baseline does not move.
+
+::
+
+   IN ─┬─ preamp ─PRE─┬─ gain 9 ─A9─ RC ─OUT9─┐
+       │              ├─ gain 3 ─A3─ RC ─OUT3─┼─ track/hold ─ buffer ─ OUT (2 pF ADC)
+       └── servo ◄────┘└ gain 1 ─A1─ RC ─OUT1─┘
+                          A9 ─ comparator 9 ─┐
+                          A3 ─ comparator 3 ─┴─ range_select ─ RANGE[1:0]
+   CLK ─ clock_gen ─ phases of track/hold, comparators, range_select       FORCE, FORCE_RANGE[1:0]
+
+Conversion
+----------
+
+The conversion gain is 0.18 V/pC at the sampled peak of OUT in range 1 at the typical corner, so 4 pC gives 0.72 V. It is untrimmed and moves by about 11% with res_high_po and MIM, which still fits the 0.8 V swing at the fast corner. Range full scales are 4, 4/3 and 4/9 pC. RANGE is 0 for gain 9, 1 for gain 3 and 2 for gain 1, and code 3 is reserved.
+
+The baseline of each range is untrimmed, so each RANGE code has its own pedestal. A pedestal is measured with FORCE set to that code and no charge, and the charge is
+
+   charge = (pedestal(RANGE) - OUT) x 3^RANGE / (9 x 0.18 V/pC)
+
+A single pedestal taken from the sample before a pulse would always be a range-9 sample in automatic mode. The range-9 baseline carries about 9 times the servo offset and 10 times the stage offset, so applying it to a range-1 peak puts a 3-sigma error of 30% on a 1.5 pC charge.
+
+Blocks
+------
+
+Leaf cells are xschem schematics. The front end, back end and channel are SPICE subcircuits above them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Ports
+     - Current
+   * - bias
+     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, ratiometric ladder from VDD with an RC of at least 10 us on every tap, VREF buffer
+     - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
+     - 1.5 mA
+   * - preamp
+     - common-source NMOS input at I_D/gm of at least 0.15 V, folded cascode, common-source push-pull output with a source-coupled bias loop, Rf about 21 kohm with Cf
+     - VDD VSS IN PRE IB
+     - 5 mA
+   * - servo
+     - integrator OTA on a low-passed PRE against V_BL, degenerated low-threshold PMOS source into IN with its gate bypassed to VDD
+     - VDD VSS PRE IN V_BL IB
+     - 0.1 mA
+   * - gain_core
+     - three two-stage Miller stages with matched resistor and capacitor units, nulling resistors, padded summing nodes, active clamps on gains 9 and 3, identical RC filters, a dummy comparator input on A1
+     - VDD VSS PRE A9 A3 OUT9 OUT3 OUT1 V_X9 V_X3 V_X1 IB9 IB3 IB1
+     - 3 x 1 mA
+   * - comparator
+     - differential preamplifier, StrongARM latch and SR latch; Q is high when INP is above INN
+     - VDD VSS INP INN STROBE Q QB IB
+     - 0.2 mA
+   * - track_hold
+     - 0.5 pF MIM hold capacitors, 3 ranges by 2 banks, low-threshold transmission gates, bottom-plate sampling, flip-around onto the buffer
+     - VDD VSS OUT9 OUT3 OUT1 SUM BUF VREF, phases
+     - 0.2 mA
+   * - out_buffer
+     - two-stage amplifier, unity gain through the flipped hold capacitor, reset to VREF between samples
+     - VDD VSS SUM BUF VREF IB RESET RESET_N
+     - 2 mA
+   * - clock_gen
+     - phases and switch drivers from the kit's standard cells
+     - VDD VSS CLK BANK SEL9 SEL3 SEL1, phases
+     - 0.5 mA
+   * - range_select
+     - SystemVerilog range selection with range hold, force mode and bank toggle, synthesised to sky130_fd_sc_hd and simulated as the kit's transistor netlists
+     - clk_decide rst_n cmp9 cmp3 force force_range[1:0] range[1:0] sel9 sel3 sel1 bank
+     - 0.1 mA
+
+The detector cathode is on IN and its anode on the negative detector bias, so photocurrent and leakage flow out of IN. The servo must source the leakage plus (V_GS - V_BL)/Rf, up to about 30 uA at the slow corner, with at most 0.45 V across its degeneration.
+
+Range decision
+--------------
+
+The comparators sense the amplifier outputs A9 and A3 ahead of the RC filters, against V_TH. A clamped amplifier is therefore seen on the rising edge, while its filter output still lags inside the range. Sensing after the filter would pass a rising-edge sample of a 4 pC pulse as a valid range-9 sample reading 60% low.
+
+range_select keeps a range that was exceeded at one decision deselected at the next one as well. The filter output of an amplifier that has just left its clamp still carries the clamped history for about one period, so its first sample back in range would read low. The gain-1 amplifier carries a dummy comparator input on A1 so that the three amplifiers see the same load.
+
+FORCE and FORCE_RANGE are static and asynchronous. FORCE passes a two-stage synchroniser on clk_decide. FORCE_RANGE is taken while FORCE is low and held while it is high, so the code must be set before FORCE is asserted, and its two bits can never reach the range one decision apart. FORCE_RANGE = 3 selects gain 1. The forced code reaches RANGE at the third decision after FORCE rises.
+
+Levels
+------
+
+Figures are at 1.8 V and the typical corner. The ladder taps are ratios of VDD and each is filtered by an RC of at least 10 us, so the 37 MHz supply aggressor does not reach them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Baseline
+     - Signal
+   * - IN
+     - V_GS of the input device, 0.55 to 0.8 V
+     - virtual ground
+   * - PRE
+     - V_BL = 0.35 V
+     - up to 0.8 V above it
+   * - A9, A3, A1 and OUT9, OUT3, OUT1
+     - V_OB = 1.15 V
+     - down to 0.35 V, clamp knee at 0.30 V on A9 and A3
+   * - V_X9, V_X3, V_X1
+     - 0.43, 0.55 and 0.75 V
+     - V_X = V_BL + (V_OB - V_BL)/(1 + G)
+   * - V_TH
+     - 0.47 V
+     -
+   * - SUM, VREF
+     - 0.75 V
+     - buffer reset level
+   * - OUT
+     - held range output plus the buffer offset
+     - 0.35 to 1.25 V
+
+Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. The compensation capacitors and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
+
+Timing
+------
+
+CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge that samples bank X.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0
+     - bank X top plates open (the sampling instant), comparators strobe, the ADC samples OUT and RANGE of the previous sample 0.5 ns later
+   * - 0.3 ns
+     - bank X bottom plates open
+   * - 1.0 ns
+     - bank Y leaves the buffer, which resets to VREF, and bank Y tracks until the next edge
+   * - 1.0 ns
+     - comparator decisions settled in the SR latches
+   * - 1.8 ns
+     - clk_decide registers the range and the selects, 0.8 ns after the comparators settle, which the logic's input path needs at the slow Liberty corner
+   * - 3.0 ns
+     - the selected capacitor of bank X flips onto the buffer, once its select is valid
+   * - 18 ns
+     - OUT within 0.1% of the range full scale
+   * - 26 ns
+     - OUT held until here
+
+The latency is one period.
+
+Budgets
+-------
+
+Budgets are at OUT9, where 1.62 V/pC makes one electron 0.26 uV at the sampled peak. ENC is an estimate from .noise at the range-9 filter output, with the sampled kT/C of the hold capacitor and the buffer noise added in quadrature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Budget
+     - Specification
+   * - ENC at range 9, 50 pF, 1 uA
+     - 2450 e
+     - 4000 e (stretch 3000 e)
+   * - delay mismatch between ranges
+     - 0.25 ns, 1.5% of Pk-1/Pk
+     - 2%
+   * - buffer settling from reset, step up to 0.48 V
+     - tau about 1.5 ns, phase margin 70 deg
+     - 0.1% in 15 ns
+   * - supply aggressor at OUT9
+     - front end 0.3 mV, gain stage and references 0.2 mV, back end 0.15 mV
+     - 3000 e (0.78 mV)
+   * - baseline shift at OUT9
+     - 3 mV
+     - 5 mV
+   * - power
+     - 13 mA, 23 mW
+     - 30 mW
+   * - phase margin
+     - preamp and gain stages 60 deg, buffer 70 deg, servo 45 deg
+     -
+
+Verification
+------------
+
+Every bench is a plain ngspice deck in benches/ run by signoff at the corners tt, ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). Signals and CLK enter through real source impedances with real edges, and OUT is taken by a clocked 2 pF sampling switch of kit transistors that opens 0.5 ns after the rising edge. Pulses are at least 400 ns apart. Figures that need more than ngspice's own measures are computed by pumrix.post from the waveforms that a deck writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit and figures
+   * - channel
+     - whole channel: FORCE through the three codes with no charge (pedestals), then five charges from 0.15 to 3 pC at five sampling phases; charge_error_pct from the peak sample and its RANGE pedestal, range_errors counts every automatic sample whose code or value disagrees with the unclamped range-1 filter output, power_mw in an idle window
+   * - enc
+     - front end and gain_core, .noise at OUT9, buffer noise and kT/C, OUT9 peak gain from a transient; enc_e (estimate)
+   * - inl
+     - channel forced to range 1, 1 ns charges from 2% to 100% of 4 pC at one phase; inl_pct from a fitted line
+   * - pkratio
+     - front end and gain_core with hold-capacitor loads, 0.3 pC at five phases; spread_pct of Pk-1/Pk across ranges
+   * - settle
+     - back end with logic and comparators, range changes from the filter nodes; error_pct 15 ns after the flip
+   * - aggressor
+     - channel forced to range 9, 20 mV peak-to-peak square on VDD at 37 MHz with 1 ns edges; error_e
+   * - baseline
+     - front end and gain_core, leakage 10 nA to 10 uA; shift_mv at OUT9
+   * - servo_loop, preamp_loop, gain_loop, buffer_loop
+     - loop gain by a probe in the loop; phase_margin_deg
+   * - startup
+     - bias from supply ramps of 10 ns and 100 us; start_us
+   * - model
+     - block runs, the Python model, and a transistor run of the range-9 peak sample; error_pct
+   * - logic, flow
+     - Icarus self-checking and reset benches; the stock OpenROAD flow on sky130hd

@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan, and who worked concrete cases through it without simulating the circuit. Later changes to the architecture were reviewed the same way. Each finding below names the bench or test that shows it does not happen in this design, with the figure of that run. Figures are from the schematic.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Source-follower class-AB output cannot sink 80 uA at PRE = 0.40 V, nor reach 1.20 V, at 1.71 V.
+     - high
+     - push-pull output devices are common-source, only the bias loop is source-coupled
+     - inl at ss_cold with 4 pC, preamp_loop
+   * - R2
+     - The ADC sampled OUT on the edge that reset the buffer, so OUT had no hold time.
+     - high
+     - bank Y stays on the buffer until 1.0 ns, benches sample OUT 0.5 ns after the edge through a clocked 2 pF switch
+     - channel, settle
+   * - R3
+     - Selects become valid 2.2 to 2.5 ns after the edge at slow corners, after a flip at 2.0 ns.
+     - high
+     - flip at 3.0 ns and only on a valid select
+     - settle at ss_hot, channel range_errors
+   * - R4
+     - The charge formula had the wrong sign and the PRE gain, so the charge read 6 to 10% off.
+     - medium
+     - charge = (pedestal - OUT) x 3^RANGE / (9 x 0.18 V/pC) at the sampled peak of OUT
+     - channel charge_error_pct
+   * - R5
+     - Standard-threshold devices do not fit at 1.71 V and 0 C (switch dead band, input pairs, servo gate).
+     - medium
+     - low-threshold devices for switches, input pairs and the servo source
+     - headroom at ss_cold, see Headroom
+   * - R6
+     - Equal crossover equalises delay but not shape, giving 1 to 3.9% Pk-1/Pk spread, and a fixed phase lands on the peak-index flip.
+     - high
+     - nulling resistors, summing nodes padded 5 : 2 : 1, spread over five sampling phases with Pk from range 9
+     - pkratio, pk_spread_mismatch
+   * - R7
+     - Reset to 0.6 V made a 0.68 V step that a 60 deg buffer settles in 17.4 ns.
+     - high
+     - VREF at mid-swing (0.75 V), step at most 0.48 V, buffer phase margin 70 deg as a target
+     - settle, buffer_loop
+   * - R8
+     - Aggressor and ENC budgets used the PRE gain, and a servo source referred to ground injects supply noise.
+     - medium
+     - budgets at OUT9, servo gate bypassed to VDD, aggressor centred on the operating VDD
+     - aggressor, enc
+   * - R9
+     - 4 pC at ff_cold reaches the clamp knee and compresses range 1 and the top range-9 samples.
+     - high
+     - 0.18 V/pC nominal, range 1 unclamped, clamps 0.17 V past the threshold
+     - inl at every corner, gain_loop clamped
+   * - R10
+     - A 68 mV step at IN compresses the input device's gm at I_D/gm = 80 mV.
+     - high
+     - input device at I_D/gm of at least 0.15 V
+     - inl with 1 ns charges at 4 pC
+   * - R11
+     - The servo must source up to 30 uA, and a standard PMOS with 25 kohm degeneration cannot.
+     - medium
+     - low-threshold PMOS, at most 0.45 V across the degeneration
+     - baseline at every corner, enc
+   * - R12
+     - The CPU allowances summed to 45 minutes of CI, and 300 ns pulse spacing left a 1.1% tail.
+     - medium
+     - 6, 1 and 2 minute caps, pulses at least 400 ns apart
+     - bench CPU times in the README
+
+Cases from a second review of the plan
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the comparators after the filters, a 4 pC pulse clamps A9 at 7 ns while OUT9 at 18 ns is only 0.62 V down, so a sample reading 60% low passes as range 0.
+     - high
+     - comparators sense A9 and A3 ahead of the filters, and an exceeded range stays deselected for one more decision
+     - channel range_errors, which checks every automatic sample against the unclamped range-1 filter output
+   * - S2
+     - In automatic mode the pedestal is always a range-9 sample, whose untrimmed baseline differs from the range-1 baseline, so a 1.5 pC charge reads 30% high.
+     - medium
+     - one pedestal for each RANGE code, measured with FORCE and no charge, in the formula, the model and the channel bench
+     - channel charge_error_pct
+   * - S3
+     - The servo holds the mean of PRE, so a sustained pulse train moves the range-9 baseline up by 189 mV at 1 uA of mean photocurrent.
+     - medium
+     - not built yet
+     - listed in signoff/pending
+
+Review of the comparator sensing, range hold and pedestals
+----------------------------------------------------------
+
+Moving the comparators ahead of the filters, holding an exceeded range off and measuring one pedestal for each RANGE code were reviewed by a reviewer who had only the specification and the changed plan, with a numerical model of two 40 ns preamp poles, a 15 MHz stage, the 9.45 ns filter and an ideal clamp. No circuit was simulated for the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A hold-off of one decision is too short. At 4 pC, A9 leaves its clamp 186 ns after the charge while OUT9 is still 446 mV short of its unclamped value, and the first range-9 sample after the hold-off reads 13.4 mV low (1.9% of range full scale). Both the stage pole and the filter must forget the clamp.
+     - high
+     - an exceeded range stays deselected for three decisions, which leaves 0.16 mV, and the history runs on in FORCE mode
+     - logic bench hold-off sequence, channel range_errors
+   * - D2
+     - The sampled peak falls 0 to 3.9% below the true peak across the sampling phase, the fixed 0.18 V/pC carries the untrimmed process spread, and finite loop gain moves the range-9 to range-1 ratio (0.8% at 60 dB).
+     - medium
+     - none in this design: the specification defines the gain at the sampled peak and leaves the baseline and gain untrimmed, so the channel row is judged at typical and the phase error is part of its 5% bar
+     - channel charge_error_pct over five phases, model gain_error_pct
+   * - D3
+     - The ladder taps are ratios of VDD, so every pedestal moves 0.64 mV for each mV of supply, and a pedestal taken at 1.80 V is 57.5 mV off at 1.71 V.
+     - high
+     - not fixed yet: the taps need a reference that does not follow VDD, or the ADC reference must share the ratio
+     - listed in signoff/pending
+   * - D4
+     - Each RANGE code has two hold capacitors, one in each bank, and the ADC gets no bank bit, so a bank-to-bank offset of 0.5 mV alternates by 960 e at range 9.
+     - medium
+     - not fixed yet: the bank offset must stay under 0.26 mV, or the bank must be exported
+     - listed in signoff/pending
+   * - D5
+     - FORCE and the two FORCE_RANGE bits pass separate synchronisers, so a change from 01 to 10 can resolve as 00 or 11 for one decision.
+     - low
+     - FORCE_RANGE is taken only while FORCE is low and held while it is high, so a change under FORCE never reaches the range; a forced 3 selects gain 1, and RANGE is read from the select registers
+     - logic bench case of a code changed under FORCE

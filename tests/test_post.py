@@ -1,0 +1,64 @@
+import pytest
+
+from pumrix import post
+
+
+def test_missing_run_folder_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["channel"]) == 1
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for bench in post.BENCHES:
+        assert post.main([bench]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_unknown_bench_is_refused():
+    assert post.main(["nokit"]) == 2
+    assert post.main([]) == 2
+
+
+def test_baseline_needs_every_leakage_point(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    log = tmp_path / "run.log"
+    log.write_text("out9_at_10n = 1.1500\nout9_at_100n = 1.1502\nout9_at_1u = 1.1510\n"
+                   "out9_at_3u = 1.1490\nout9_at_10u = 1.1530\n")
+    assert post.main(["baseline"]) == 0
+    assert "shift_mv = 4" in capsys.readouterr().out
+    log.write_text("out9_at_10n = 1.1500\nout9_at_10u = 1.1530\n")
+    assert post.main(["baseline"]) == 1
+
+
+def test_enc_adds_hold_noise(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    (tmp_path / "run.log").write_text("noise_out9_v = 0\nnoise_buffer_v = 0\ngain_v_per_pc = 1.62\n")
+    assert post.main(["enc"]) == 0
+    output = capsys.readouterr().out
+    enc = float(output.split("enc_e = ")[1])
+    assert enc == pytest.approx(91.03e-6 / 1.62 * 6.241509e6, rel=2e-3)
+
+
+def write_wrdata(path, waves):
+    names = list(waves.columns)
+    rows = zip(*(waves.columns[name] for name in names))
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_aggressor_from_waveforms(monkeypatch, tmp_path, capsys):
+    from test_measure import synthetic_channel
+
+    quiet = [1.15, 1.16] * 5
+    loud = [1.15 + 0.002, 1.16] * 5
+    waves = synthetic_channel([1.16] * 5 + quiet + loud, [0] * 25)
+    write_wrdata(tmp_path / "aggressor.dat", waves)
+    start = 12.5e-9 + 25e-9 * 14 + 1e-9
+    (tmp_path / "run.log").write_text(f"aggressor_start_s = {start}\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["aggressor"]) == 0
+    error = float(capsys.readouterr().out.split("error_e = ")[1])
+    assert error == pytest.approx(0.002 / (9 * 0.18) * 6.241509e6, rel=1e-3)
