@@ -60,7 +60,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS OUT9 OUT3 OUT1 SUM BUF VREF, phases
      - 0.2 mA
    * - out_buffer
-     - two-stage amplifier, unity gain through the flipped hold capacitor, reset to VREF between samples
+     - two-stage amplifier, unity gain through the flipped hold capacitor; between samples SUM is pinned to VREF and the output stage is made a diode near 0.8 V
      - VDD VSS SUM BUF VREF IB RESET RESET_N
      - 2 mA
    * - clock_gen
@@ -133,7 +133,7 @@ CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are
    * - 0.3 ns
      - bank X bottom plates open
    * - 1.0 ns
-     - bank Y leaves the buffer, which resets to VREF, and bank Y tracks until the next edge
+     - bank Y leaves the buffer, SUM is pinned to VREF and the output parks near 0.8 V, and bank Y tracks until the next edge
    * - 1.0 ns
      - comparator decisions settled in the SR latches
    * - 1.8 ns

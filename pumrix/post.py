@@ -54,14 +54,15 @@ def channel(folder, vdd):
     injected = [charge for _, charge in pulses]
     measured = measure.pulse_charges(words, pedestal, pulses)
 
-    # range-1 filter output as the unclipped reference, based just before each pulse
+    # range-1 filter output as the unclipped reference, from its quiet level before the first charge,
+    # so that it carries the tails of earlier pulses exactly as the channel does
     reference = waves.at("out1ref", words.sampled)
-    base = np.full(len(words), np.nan)
     starts = [start for start, _ in pulses]
-    for index, instant in enumerate(words.sampled):
-        earlier = [start for start in starts if start <= instant]
-        anchor = (earlier[-1] if earlier else instant) - 2e-9
-        base[index] = waves.at("out1ref", [anchor])[0]
+    first = starts[0]
+    quiet = (waves.scale > first - IDLE_WINDOW - 10e-9) & (waves.scale < first - 10e-9)
+    if quiet.sum() < 2:
+        raise measure.MeasureError("no quiet window before the first charge")
+    base = np.full(len(words), float(np.mean(waves["out1ref"][quiet])))
     settled = words.sampled > starts[0] - 100e-9
     automatic = ~forced & settled
     errors = measure.range_errors(words, pedestal, reference, base, automatic)
@@ -72,7 +73,6 @@ def channel(folder, vdd):
             if words.code[index] != forced_code[index]:
                 errors += 1
 
-    first = starts[0]
     power = measure.average_power_mw(waves.scale, waves["v(vdd_dut)"], waves["i(vsupply)"],
                                      first - IDLE_WINDOW - 10e-9, first - 10e-9)
 

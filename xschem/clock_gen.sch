@@ -46,20 +46,21 @@ T {comparators strobe on the edge} 340 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 600 0 0 0 {name=xdelay1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 0 0 0 {name=l5 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 640 0 0 0 {name=l6 sig_type=std_logic lab=DELAY1}
+T {about 0.42 ns at tt} 640 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 900 0 0 0 {name=xdelay2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 0 0 0 {name=l7 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} 940 0 0 0 {name=l8 sig_type=std_logic lab=DELAY2}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1200 0 0 0 {name=xdelay3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 0 0 0 {name=l9 sig_type=std_logic lab=DELAY2}
 C {lab_pin.sym} 1240 0 0 0 {name=l10 sig_type=std_logic lab=DELAY3}
-T {about 1.08 ns at tt} 1240 40 0 0 0.2 0.2 {}
+T {about 1.26 ns at tt} 1240 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1500 0 0 0 {name=xdelay4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 0 0 0 {name=l11 sig_type=std_logic lab=DELAY3}
 C {lab_pin.sym} 1540 0 0 0 {name=l12 sig_type=std_logic lab=DELAY4}
-T {about 1.44 ns at tt} 1540 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 1800 0 0 0 {name=xdelay5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1760 0 0 0 {name=l13 sig_type=std_logic lab=DELAY4}
 C {lab_pin.sym} 1840 0 0 0 {name=l14 sig_type=std_logic lab=DELAY5}
+T {about 2.10 ns at tt} 1840 40 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd3_1.sym} 2100 0 0 0 {name=xdelay6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2060 0 0 0 {name=l15 sig_type=std_logic lab=DELAY5}
 C {lab_pin.sym} 2140 0 0 0 {name=l16 sig_type=std_logic lab=DELAY6}
@@ -69,7 +70,7 @@ C {lab_pin.sym} 40 200 0 0 {name=l18 sig_type=std_logic lab=DELAY7}
 C {sky130_stdcells/dlygate4sd3_1.sym} 300 200 0 0 {name=xdelay8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 200 0 0 {name=l19 sig_type=std_logic lab=DELAY7}
 C {lab_pin.sym} 340 200 0 0 {name=l20 sig_type=std_logic lab=DELAY8}
-T {about 2.88 ns at tt} 340 240 0 0 0.2 0.2 {}
+T {about 3.36 ns at tt} 340 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 600 200 0 0 {name=xdelay12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 200 0 0 {name=l21 sig_type=std_logic lab=DELAY3}
 C {lab_pin.sym} 640 200 0 0 {name=l22 sig_type=std_logic lab=DELAY12}
@@ -81,7 +82,7 @@ T {flip on after the reset is off} 940 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/clkbuf_2.sym} 1200 200 0 0 {name=xdecide VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1160 200 0 0 {name=l25 sig_type=std_logic lab=DELAY5}
 C {lab_pin.sym} 1240 200 0 0 {name=l26 sig_type=std_logic lab=CLK_DECIDE}
-T {registers range about 1.8 ns after the edge, 0.8 ns after the comparators settle} 1240 240 0 0 0.2 0.2 {}
+T {registers range about 1.8 ns after the edge} 1240 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1500 200 0 0 {name=xdelay30_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 200 0 0 {name=l27 sig_type=std_logic lab=DELAY30}
 C {lab_pin.sym} 1540 200 0 0 {name=l28 sig_type=std_logic lab=DELAY30_N}
@@ -92,136 +93,109 @@ C {sky130_stdcells/nand2_1.sym} 2100 200 0 0 {name=xwindow VGND=VSS VNB=VSS VPB=
 C {lab_pin.sym} 2040 180 0 0 {name=l31 sig_type=std_logic lab=CK}
 C {lab_pin.sym} 2040 220 0 0 {name=l32 sig_type=std_logic lab=DELAY30_N}
 C {lab_pin.sym} 2160 200 0 0 {name=l33 sig_type=std_logic lab=TRACK_ENABLE}
-T {low from the edge until 3 ns} 2140 240 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 400 0 0 {name=xflip_window VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -60 380 0 0 {name=l34 sig_type=std_logic lab=DELAY3}
+T {low from the edge until the flip} 2140 240 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 0 400 0 0 {name=xbottom_window VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 380 0 0 {name=l34 sig_type=std_logic lab=DELAY1}
 C {lab_pin.sym} -60 420 0 0 {name=l35 sig_type=std_logic lab=DELAY30_N}
-C {lab_pin.sym} 60 400 0 0 {name=l36 sig_type=std_logic lab=FLIP_ENABLE}
-T {low from 1 to 3 ns} 40 440 0 0 0.2 0.2 {}
-C {sky130_stdcells/and2_1.sym} 300 400 0 0 {name=xreset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 380 0 0 {name=l37 sig_type=std_logic lab=DELAY12}
-C {lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=DELAY8_N}
-C {lab_pin.sym} 360 400 0 0 {name=l39 sig_type=std_logic lab=RESET_I}
-C {sky130_stdcells/inv_1.sym} 600 400 0 0 {name=xbank_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 400 0 0 {name=l40 sig_type=std_logic lab=BANK}
-C {lab_pin.sym} 640 400 0 0 {name=l41 sig_type=std_logic lab=BANK_N}
-C {sky130_stdcells/and2_1.sym} 900 400 0 0 {name=xtop_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 380 0 0 {name=l42 sig_type=std_logic lab=BANK}
-C {lab_pin.sym} 840 420 0 0 {name=l43 sig_type=std_logic lab=TRACK_ENABLE}
-C {lab_pin.sym} 960 400 0 0 {name=l44 sig_type=std_logic lab=TOP_A_I}
-C {sky130_stdcells/and2_1.sym} 1200 400 0 0 {name=xtop_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 380 0 0 {name=l45 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 60 400 0 0 {name=l36 sig_type=std_logic lab=BOTTOM_ENABLE}
+T {bottom plates open one delay after the top plates} 40 440 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_1.sym} 300 400 0 0 {name=xflip_window VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 380 0 0 {name=l37 sig_type=std_logic lab=DELAY3}
+C {lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=DELAY30_N}
+C {lab_pin.sym} 360 400 0 0 {name=l39 sig_type=std_logic lab=FLIP_ENABLE}
+T {low from 1 ns until the flip} 340 440 0 0 0.2 0.2 {}
+C {sky130_stdcells/and2_1.sym} 600 400 0 0 {name=xreset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 380 0 0 {name=l40 sig_type=std_logic lab=DELAY12}
+C {lab_pin.sym} 540 420 0 0 {name=l41 sig_type=std_logic lab=DELAY8_N}
+C {lab_pin.sym} 660 400 0 0 {name=l42 sig_type=std_logic lab=RESET_I}
+C {sky130_stdcells/inv_1.sym} 900 400 0 0 {name=xbank_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 400 0 0 {name=l43 sig_type=std_logic lab=BANK}
+C {lab_pin.sym} 940 400 0 0 {name=l44 sig_type=std_logic lab=BANK_N}
+C {sky130_stdcells/nand2_1.sym} 1200 400 0 0 {name=xtop_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 380 0 0 {name=l45 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1140 420 0 0 {name=l46 sig_type=std_logic lab=TRACK_ENABLE}
-C {lab_pin.sym} 1260 400 0 0 {name=l47 sig_type=std_logic lab=TOP_B_I}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1500 400 0 0 {name=xbottom_delay_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1460 400 0 0 {name=l48 sig_type=std_logic lab=TOP_A_I}
-C {lab_pin.sym} 1540 400 0 0 {name=l49 sig_type=std_logic lab=TOP_A_DELAYED}
-T {bottom plate opens 0.3 ns after the top plate} 1540 440 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 1800 400 0 0 {name=xbottom_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1740 380 0 0 {name=l50 sig_type=std_logic lab=TOP_A_I}
-C {lab_pin.sym} 1740 420 0 0 {name=l51 sig_type=std_logic lab=TOP_A_DELAYED}
+C {lab_pin.sym} 1260 400 0 0 {name=l47 sig_type=std_logic lab=TOP_A_N}
+C {sky130_stdcells/inv_2.sym} 1500 400 0 0 {name=xdrive_top_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 400 0 0 {name=l48 sig_type=std_logic lab=TOP_A_N}
+C {lab_pin.sym} 1540 400 0 0 {name=l49 sig_type=std_logic lab=TOP_A}
+C {sky130_stdcells/and2_1.sym} 1800 400 0 0 {name=xbottom_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1740 380 0 0 {name=l50 sig_type=std_logic lab=BANK}
+C {lab_pin.sym} 1740 420 0 0 {name=l51 sig_type=std_logic lab=BOTTOM_ENABLE}
 C {lab_pin.sym} 1860 400 0 0 {name=l52 sig_type=std_logic lab=BOTTOM_A_I}
-C {sky130_stdcells/dlygate4sd3_1.sym} 2100 400 0 0 {name=xbottom_delay_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2060 400 0 0 {name=l53 sig_type=std_logic lab=TOP_B_I}
-C {lab_pin.sym} 2140 400 0 0 {name=l54 sig_type=std_logic lab=TOP_B_DELAYED}
-T {bottom plate opens 0.3 ns after the top plate} 2140 440 0 0 0.2 0.2 {}
-C {sky130_stdcells/or2_1.sym} 0 600 0 0 {name=xbottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -60 580 0 0 {name=l55 sig_type=std_logic lab=TOP_B_I}
-C {lab_pin.sym} -60 620 0 0 {name=l56 sig_type=std_logic lab=TOP_B_DELAYED}
-C {lab_pin.sym} 60 600 0 0 {name=l57 sig_type=std_logic lab=BOTTOM_B_I}
-C {sky130_stdcells/and3_1.sym} 300 600 0 0 {name=xflip_a9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 560 0 0 {name=l58 sig_type=std_logic lab=BANK_N}
-C {lab_pin.sym} 240 600 0 0 {name=l59 sig_type=std_logic lab=SEL9}
-C {lab_pin.sym} 240 640 0 0 {name=l60 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 360 600 0 0 {name=l61 sig_type=std_logic lab=FLIP_A9_I}
-C {sky130_stdcells/and3_1.sym} 600 600 0 0 {name=xflip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 540 560 0 0 {name=l62 sig_type=std_logic lab=BANK_N}
-C {lab_pin.sym} 540 600 0 0 {name=l63 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 540 640 0 0 {name=l64 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 660 600 0 0 {name=l65 sig_type=std_logic lab=FLIP_A3_I}
-C {sky130_stdcells/and3_1.sym} 900 600 0 0 {name=xflip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 840 560 0 0 {name=l66 sig_type=std_logic lab=BANK_N}
-C {lab_pin.sym} 840 600 0 0 {name=l67 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} 840 640 0 0 {name=l68 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 960 600 0 0 {name=l69 sig_type=std_logic lab=FLIP_A1_I}
-C {sky130_stdcells/and3_1.sym} 1200 600 0 0 {name=xflip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1140 560 0 0 {name=l70 sig_type=std_logic lab=BANK}
-C {lab_pin.sym} 1140 600 0 0 {name=l71 sig_type=std_logic lab=SEL9}
-C {lab_pin.sym} 1140 640 0 0 {name=l72 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 1260 600 0 0 {name=l73 sig_type=std_logic lab=FLIP_B9_I}
-C {sky130_stdcells/and3_1.sym} 1500 600 0 0 {name=xflip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1440 560 0 0 {name=l74 sig_type=std_logic lab=BANK}
-C {lab_pin.sym} 1440 600 0 0 {name=l75 sig_type=std_logic lab=SEL3}
-C {lab_pin.sym} 1440 640 0 0 {name=l76 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 1560 600 0 0 {name=l77 sig_type=std_logic lab=FLIP_B3_I}
-C {sky130_stdcells/and3_1.sym} 1800 600 0 0 {name=xflip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1740 560 0 0 {name=l78 sig_type=std_logic lab=BANK}
-C {lab_pin.sym} 1740 600 0 0 {name=l79 sig_type=std_logic lab=SEL1}
-C {lab_pin.sym} 1740 640 0 0 {name=l80 sig_type=std_logic lab=FLIP_ENABLE}
-C {lab_pin.sym} 1860 600 0 0 {name=l81 sig_type=std_logic lab=FLIP_B1_I}
-C {sky130_stdcells/inv_2.sym} 2100 600 0 0 {name=xdrive_reset_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2060 600 0 0 {name=l82 sig_type=std_logic lab=RESET_I}
-C {lab_pin.sym} 2140 600 0 0 {name=l83 sig_type=std_logic lab=RESET_N}
-C {sky130_stdcells/inv_2.sym} 0 800 0 0 {name=xdrive_reset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 800 0 0 {name=l84 sig_type=std_logic lab=RESET_N}
-C {lab_pin.sym} 40 800 0 0 {name=l85 sig_type=std_logic lab=RESET}
-C {sky130_stdcells/inv_2.sym} 300 800 0 0 {name=xdrive_top_a_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 800 0 0 {name=l86 sig_type=std_logic lab=TOP_A_I}
-C {lab_pin.sym} 340 800 0 0 {name=l87 sig_type=std_logic lab=TOP_A_N}
-C {sky130_stdcells/inv_2.sym} 600 800 0 0 {name=xdrive_top_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 800 0 0 {name=l88 sig_type=std_logic lab=TOP_A_N}
-C {lab_pin.sym} 640 800 0 0 {name=l89 sig_type=std_logic lab=TOP_A}
-C {sky130_stdcells/inv_2.sym} 900 800 0 0 {name=xdrive_top_b_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 800 0 0 {name=l90 sig_type=std_logic lab=TOP_B_I}
-C {lab_pin.sym} 940 800 0 0 {name=l91 sig_type=std_logic lab=TOP_B_N}
-C {sky130_stdcells/inv_2.sym} 1200 800 0 0 {name=xdrive_top_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 800 0 0 {name=l92 sig_type=std_logic lab=TOP_B_N}
-C {lab_pin.sym} 1240 800 0 0 {name=l93 sig_type=std_logic lab=TOP_B}
-C {sky130_stdcells/inv_2.sym} 1500 800 0 0 {name=xdrive_bottom_a_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1460 800 0 0 {name=l94 sig_type=std_logic lab=BOTTOM_A_I}
-C {lab_pin.sym} 1540 800 0 0 {name=l95 sig_type=std_logic lab=BOTTOM_A_N}
-C {sky130_stdcells/inv_2.sym} 1800 800 0 0 {name=xdrive_bottom_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1760 800 0 0 {name=l96 sig_type=std_logic lab=BOTTOM_A_N}
-C {lab_pin.sym} 1840 800 0 0 {name=l97 sig_type=std_logic lab=BOTTOM_A}
-C {sky130_stdcells/inv_2.sym} 2100 800 0 0 {name=xdrive_bottom_b_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2060 800 0 0 {name=l98 sig_type=std_logic lab=BOTTOM_B_I}
-C {lab_pin.sym} 2140 800 0 0 {name=l99 sig_type=std_logic lab=BOTTOM_B_N}
-C {sky130_stdcells/inv_2.sym} 0 1000 0 0 {name=xdrive_bottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1000 0 0 {name=l100 sig_type=std_logic lab=BOTTOM_B_N}
-C {lab_pin.sym} 40 1000 0 0 {name=l101 sig_type=std_logic lab=BOTTOM_B}
-C {sky130_stdcells/inv_2.sym} 300 1000 0 0 {name=xdrive_flip_a9_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 1000 0 0 {name=l102 sig_type=std_logic lab=FLIP_A9_I}
-C {lab_pin.sym} 340 1000 0 0 {name=l103 sig_type=std_logic lab=FLIP_A9_N}
-C {sky130_stdcells/inv_2.sym} 600 1000 0 0 {name=xdrive_flip_a9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 1000 0 0 {name=l104 sig_type=std_logic lab=FLIP_A9_N}
-C {lab_pin.sym} 640 1000 0 0 {name=l105 sig_type=std_logic lab=FLIP_A9}
-C {sky130_stdcells/inv_2.sym} 900 1000 0 0 {name=xdrive_flip_a3_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 1000 0 0 {name=l106 sig_type=std_logic lab=FLIP_A3_I}
-C {lab_pin.sym} 940 1000 0 0 {name=l107 sig_type=std_logic lab=FLIP_A3_N}
-C {sky130_stdcells/inv_2.sym} 1200 1000 0 0 {name=xdrive_flip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 1000 0 0 {name=l108 sig_type=std_logic lab=FLIP_A3_N}
-C {lab_pin.sym} 1240 1000 0 0 {name=l109 sig_type=std_logic lab=FLIP_A3}
-C {sky130_stdcells/inv_2.sym} 1500 1000 0 0 {name=xdrive_flip_a1_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1460 1000 0 0 {name=l110 sig_type=std_logic lab=FLIP_A1_I}
-C {lab_pin.sym} 1540 1000 0 0 {name=l111 sig_type=std_logic lab=FLIP_A1_N}
-C {sky130_stdcells/inv_2.sym} 1800 1000 0 0 {name=xdrive_flip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1760 1000 0 0 {name=l112 sig_type=std_logic lab=FLIP_A1_N}
-C {lab_pin.sym} 1840 1000 0 0 {name=l113 sig_type=std_logic lab=FLIP_A1}
-C {sky130_stdcells/inv_2.sym} 2100 1000 0 0 {name=xdrive_flip_b9_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2060 1000 0 0 {name=l114 sig_type=std_logic lab=FLIP_B9_I}
-C {lab_pin.sym} 2140 1000 0 0 {name=l115 sig_type=std_logic lab=FLIP_B9_N}
-C {sky130_stdcells/inv_2.sym} 0 1200 0 0 {name=xdrive_flip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} -40 1200 0 0 {name=l116 sig_type=std_logic lab=FLIP_B9_N}
-C {lab_pin.sym} 40 1200 0 0 {name=l117 sig_type=std_logic lab=FLIP_B9}
-C {sky130_stdcells/inv_2.sym} 300 1200 0 0 {name=xdrive_flip_b3_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 260 1200 0 0 {name=l118 sig_type=std_logic lab=FLIP_B3_I}
-C {lab_pin.sym} 340 1200 0 0 {name=l119 sig_type=std_logic lab=FLIP_B3_N}
-C {sky130_stdcells/inv_2.sym} 600 1200 0 0 {name=xdrive_flip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 1200 0 0 {name=l120 sig_type=std_logic lab=FLIP_B3_N}
-C {lab_pin.sym} 640 1200 0 0 {name=l121 sig_type=std_logic lab=FLIP_B3}
-C {sky130_stdcells/inv_2.sym} 900 1200 0 0 {name=xdrive_flip_b1_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 860 1200 0 0 {name=l122 sig_type=std_logic lab=FLIP_B1_I}
-C {lab_pin.sym} 940 1200 0 0 {name=l123 sig_type=std_logic lab=FLIP_B1_N}
-C {sky130_stdcells/inv_2.sym} 1200 1200 0 0 {name=xdrive_flip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1160 1200 0 0 {name=l124 sig_type=std_logic lab=FLIP_B1_N}
-C {lab_pin.sym} 1240 1200 0 0 {name=l125 sig_type=std_logic lab=FLIP_B1}
+C {sky130_stdcells/nand2_1.sym} 2100 400 0 0 {name=xtop_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2040 380 0 0 {name=l53 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 2040 420 0 0 {name=l54 sig_type=std_logic lab=TRACK_ENABLE}
+C {lab_pin.sym} 2160 400 0 0 {name=l55 sig_type=std_logic lab=TOP_B_N}
+C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xdrive_top_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 600 0 0 {name=l56 sig_type=std_logic lab=TOP_B_N}
+C {lab_pin.sym} 40 600 0 0 {name=l57 sig_type=std_logic lab=TOP_B}
+C {sky130_stdcells/and2_1.sym} 300 600 0 0 {name=xbottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 240 580 0 0 {name=l58 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 240 620 0 0 {name=l59 sig_type=std_logic lab=BOTTOM_ENABLE}
+C {lab_pin.sym} 360 600 0 0 {name=l60 sig_type=std_logic lab=BOTTOM_B_I}
+C {sky130_stdcells/nand3_1.sym} 600 600 0 0 {name=xflip_a9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 560 0 0 {name=l61 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 540 600 0 0 {name=l62 sig_type=std_logic lab=SEL9}
+C {lab_pin.sym} 540 640 0 0 {name=l63 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 660 600 0 0 {name=l64 sig_type=std_logic lab=FLIP_A9_N}
+C {sky130_stdcells/inv_2.sym} 900 600 0 0 {name=xdrive_flip_a9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 600 0 0 {name=l65 sig_type=std_logic lab=FLIP_A9_N}
+C {lab_pin.sym} 940 600 0 0 {name=l66 sig_type=std_logic lab=FLIP_A9}
+C {sky130_stdcells/nand3_1.sym} 1200 600 0 0 {name=xflip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 560 0 0 {name=l67 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 1140 600 0 0 {name=l68 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 1140 640 0 0 {name=l69 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 1260 600 0 0 {name=l70 sig_type=std_logic lab=FLIP_A3_N}
+C {sky130_stdcells/inv_2.sym} 1500 600 0 0 {name=xdrive_flip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 600 0 0 {name=l71 sig_type=std_logic lab=FLIP_A3_N}
+C {lab_pin.sym} 1540 600 0 0 {name=l72 sig_type=std_logic lab=FLIP_A3}
+C {sky130_stdcells/nand3_1.sym} 1800 600 0 0 {name=xflip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1740 560 0 0 {name=l73 sig_type=std_logic lab=BANK_N}
+C {lab_pin.sym} 1740 600 0 0 {name=l74 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 1740 640 0 0 {name=l75 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 1860 600 0 0 {name=l76 sig_type=std_logic lab=FLIP_A1_N}
+C {sky130_stdcells/inv_2.sym} 2100 600 0 0 {name=xdrive_flip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2060 600 0 0 {name=l77 sig_type=std_logic lab=FLIP_A1_N}
+C {lab_pin.sym} 2140 600 0 0 {name=l78 sig_type=std_logic lab=FLIP_A1}
+C {sky130_stdcells/nand3_1.sym} 0 800 0 0 {name=xflip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -60 760 0 0 {name=l79 sig_type=std_logic lab=BANK}
+C {lab_pin.sym} -60 800 0 0 {name=l80 sig_type=std_logic lab=SEL9}
+C {lab_pin.sym} -60 840 0 0 {name=l81 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 60 800 0 0 {name=l82 sig_type=std_logic lab=FLIP_B9_N}
+C {sky130_stdcells/inv_2.sym} 300 800 0 0 {name=xdrive_flip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 800 0 0 {name=l83 sig_type=std_logic lab=FLIP_B9_N}
+C {lab_pin.sym} 340 800 0 0 {name=l84 sig_type=std_logic lab=FLIP_B9}
+C {sky130_stdcells/nand3_1.sym} 600 800 0 0 {name=xflip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 540 760 0 0 {name=l85 sig_type=std_logic lab=BANK}
+C {lab_pin.sym} 540 800 0 0 {name=l86 sig_type=std_logic lab=SEL3}
+C {lab_pin.sym} 540 840 0 0 {name=l87 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 660 800 0 0 {name=l88 sig_type=std_logic lab=FLIP_B3_N}
+C {sky130_stdcells/inv_2.sym} 900 800 0 0 {name=xdrive_flip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 800 0 0 {name=l89 sig_type=std_logic lab=FLIP_B3_N}
+C {lab_pin.sym} 940 800 0 0 {name=l90 sig_type=std_logic lab=FLIP_B3}
+C {sky130_stdcells/nand3_1.sym} 1200 800 0 0 {name=xflip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1140 760 0 0 {name=l91 sig_type=std_logic lab=BANK}
+C {lab_pin.sym} 1140 800 0 0 {name=l92 sig_type=std_logic lab=SEL1}
+C {lab_pin.sym} 1140 840 0 0 {name=l93 sig_type=std_logic lab=FLIP_ENABLE}
+C {lab_pin.sym} 1260 800 0 0 {name=l94 sig_type=std_logic lab=FLIP_B1_N}
+C {sky130_stdcells/inv_2.sym} 1500 800 0 0 {name=xdrive_flip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1460 800 0 0 {name=l95 sig_type=std_logic lab=FLIP_B1_N}
+C {lab_pin.sym} 1540 800 0 0 {name=l96 sig_type=std_logic lab=FLIP_B1}
+C {sky130_stdcells/inv_2.sym} 1800 800 0 0 {name=xdrive_reset_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1760 800 0 0 {name=l97 sig_type=std_logic lab=RESET_I}
+C {lab_pin.sym} 1840 800 0 0 {name=l98 sig_type=std_logic lab=RESET_N}
+C {sky130_stdcells/inv_2.sym} 2100 800 0 0 {name=xdrive_reset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2060 800 0 0 {name=l99 sig_type=std_logic lab=RESET_N}
+C {lab_pin.sym} 2140 800 0 0 {name=l100 sig_type=std_logic lab=RESET}
+C {sky130_stdcells/inv_2.sym} 0 1000 0 0 {name=xdrive_bottom_a_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} -40 1000 0 0 {name=l101 sig_type=std_logic lab=BOTTOM_A_I}
+C {lab_pin.sym} 40 1000 0 0 {name=l102 sig_type=std_logic lab=BOTTOM_A_N}
+C {sky130_stdcells/inv_2.sym} 300 1000 0 0 {name=xdrive_bottom_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 260 1000 0 0 {name=l103 sig_type=std_logic lab=BOTTOM_A_N}
+C {lab_pin.sym} 340 1000 0 0 {name=l104 sig_type=std_logic lab=BOTTOM_A}
+C {sky130_stdcells/inv_2.sym} 600 1000 0 0 {name=xdrive_bottom_b_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 560 1000 0 0 {name=l105 sig_type=std_logic lab=BOTTOM_B_I}
+C {lab_pin.sym} 640 1000 0 0 {name=l106 sig_type=std_logic lab=BOTTOM_B_N}
+C {sky130_stdcells/inv_2.sym} 900 1000 0 0 {name=xdrive_bottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 860 1000 0 0 {name=l107 sig_type=std_logic lab=BOTTOM_B_N}
+C {lab_pin.sym} 940 1000 0 0 {name=l108 sig_type=std_logic lab=BOTTOM_B}

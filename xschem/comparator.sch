@@ -109,7 +109,7 @@ C {lab_pin.sym} 260 230 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 200 0 0 {name=l30 sig_type=std_logic lab=VSS}
 T {matched to RL1} 320 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MI1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -122,7 +122,7 @@ C {lab_pin.sym} 540 170 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 200 0 0 {name=l34 sig_type=std_logic lab=VDD}
 T {latch clock driver} 580 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MI2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1020 400 0 0 {name=l64 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 1060 430 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1060 400 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MR1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -232,9 +232,9 @@ C {lab_pin.sym} 1320 370 0 0 {name=l67 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 1280 400 0 0 {name=l68 sig_type=std_logic lab=STROBE_B}
 C {lab_pin.sym} 1320 430 0 0 {name=l69 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 400 0 0 {name=l70 sig_type=std_logic lab=VSS}
-T {reset to ground} 1360 440 0 0 0.2 0.2 {}
+T {reset to ground, 2 um so that the reset edge is short} 1360 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MR2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -246,7 +246,7 @@ C {lab_pin.sym} -20 600 0 0 {name=l72 sig_type=std_logic lab=STROBE_B}
 C {lab_pin.sym} 20 630 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 260 600 0 0 {name=MR3
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -258,7 +258,7 @@ C {lab_pin.sym} 240 600 0 0 {name=l76 sig_type=std_logic lab=STROBE_B}
 C {lab_pin.sym} 280 630 0 0 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 600 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MR4
-W=1
+W=2
 L=0.15
 nf=1
 mult=1

@@ -165,11 +165,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CC2 model=cap_mim_m3_1 W=44
 C {lab_pin.sym} 1600 870 0 0 {name=l_CC2_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CC2_c1 sig_type=std_logic lab=GN}
 T {miller, sets the 40 ns peak with CC1} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RF L=20.1 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RF L=20.4 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l_RF_P sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RF_M sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1980 900 0 0 {name=l_RF_B sig_type=std_logic lab=VSS}
-T {21 kohm} 2040 940 0 0 0.2 0.2 {}
+T {21.3 kohm, centres the sampled-peak gain on 0.18 V/pC over the sampling phase} 2040 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 0 {name=l_CF_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2400 930 0 0 {name=l_CF_c1 sig_type=std_logic lab=IN}
