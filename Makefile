@@ -56,8 +56,11 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sc
 test: setup netlists logic
 	$(PYTHON) -m pytest -q tests
 
+# the bench prints its failure count as a figure, so the count is checked here
 logic:
-	bash tests/logic/run.sh
+	@mkdir -p build/logic
+	bash tests/logic/run.sh | tee build/logic/summary.txt
+	@grep -qx 'failures = 0' build/logic/summary.txt
 
 # one bench at one operating point, through signoff
 SIM = signoff sim $(CONFIG) $(1) --corner $(SIGNOFF_CORNER) $(AT) --out build/sim/$(1)
@@ -82,5 +85,5 @@ clean:
 operating-point:
 	@$(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" > /dev/null
 
-SIGNOFF_CORNER = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | head -1)
-AT = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | tail -n +2)
+SIGNOFF_CORNER = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | sed -n 1p)
+AT = $(shell $(PYTHON) -m pumrix.operating_point "$(CORNER)" "$(VDD)" "$(T)" | sed -n 2p)

@@ -25,8 +25,9 @@ vcharge charge_node detector_bias 0
 * adc: 2 pF behind a kit transmission gate that opens 0.5 ns after the edge and closes with the flip
 vadc_track adc_track 0 pulse({vdd} 0 {period/2+0.5n} {edge} {edge} {2.4n} {period})
 vadc_hold adc_hold 0 pulse(0 {vdd} {period/2+0.5n} {edge} {edge} {2.4n} {period})
-xadc_n adc adc_track out 0 sky130_fd_pr__nfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xadc_p adc adc_hold out vdd_dut sky130_fd_pr__pfet_01v8 l=0.15 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low-threshold devices, because a standard pair starves near mid-rail at 1.71 V
+xadc_n adc adc_track out 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xadc_p adc adc_hold out vdd_dut sky130_fd_pr__pfet_01v8_lvt l=0.35 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 cadc adc 0 2p
 crange1 range1 0 20f
 crange0 range0 0 20f

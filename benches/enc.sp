@@ -5,10 +5,13 @@
 ileak in detector_bias 1u
 icharge in detector_bias dc 0 ac 1 pwl(0 0 200n 0 200.1n 0.1m 201n 0.1m 201.1n 0)
 
-* output buffer held in reset, for its own noise
+* output buffer holding a flipped 0.5 pF capacitor into the 2 pF ADC load, for its own noise;
+* 1 Gohm gives SUM its dc level only, far below the band
 xbuffer vdd 0 sum buf vref ib_buf reset reset_n out_buffer
-vreset reset 0 {vdd}
-vreset_n reset_n 0 0
+vreset reset 0 0
+vreset_n reset_n 0 {vdd}
+xflipped buf sum sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+rsum_dc sum buf 1g
 cadc buf 0 2p
 
 .control

@@ -74,6 +74,8 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
 
 The detector cathode is on IN and its anode on the negative detector bias, so photocurrent and leakage flow out of IN. The servo must source the leakage plus (V_GS - V_BL)/Rf, up to about 30 uA at the slow corner, with at most 0.45 V across its degeneration.
 
+The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf. At 4 pC every 4 us (1 uA) the range-9 baseline would rise by about 190 mV, past the top of its linear range. The servo's PRE input must therefore be slew-limited so that pulses hardly move its mean, and the datasheet must state the highest mean photocurrent. Neither is built yet, and the baseline bench needs a run that starts with the servo settled to a sustained pulse train.
+
 Range decision
 --------------
 

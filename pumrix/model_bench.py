@@ -16,6 +16,7 @@ HOLD_CAPACITANCE = 0.5e-12
 AGGRESSOR_HZ = 37e6
 FIT_BAND = (1e3, 3e8)
 STAGE_BAND = (1e4, 3e8)
+FIT_ORDERS = ((3, 5), (2, 4), (2, 3), (1, 3), (1, 2), (0, 2))
 
 FRONT = """
 .include {front_end}
@@ -107,6 +108,21 @@ def density_at(frequency, spectrum, target):
     return float(np.exp(np.interp(np.log(target), np.log(frequency), np.log(spectrum))))
 
 
+def best_fit(frequency, response, name):
+    """The stable fit of lowest worst-case error among a few orders."""
+    best = None
+    for orders in FIT_ORDERS:
+        numerator, denominator = model.fit_rational(frequency, response, *orders)
+        if np.real(np.roots(denominator[::-1])).max() >= 0:
+            continue
+        error = np.max(np.abs(model.polynomial_transfer(numerator, denominator, frequency) / response - 1))
+        if best is None or error < best[0]:
+            best = (error, (numerator, denominator))
+    if best is None:
+        raise WaveformError(f"every {name} fit has a pole in the right half-plane")
+    return best[1]
+
+
 def extract(folder, log):
     transfer = read_wrdata(folder / "transfer.dat")
     frequency = transfer.scale
@@ -116,12 +132,9 @@ def extract(folder, log):
 
     # the stage inverts, so its sign is taken out and OUT9 falls for a positive model output
     fit = band(frequency, FIT_BAND)
-    preamp = model.fit_rational(frequency[fit], pre[fit], 3, 5)
+    preamp = best_fit(frequency[fit], pre[fit], "preamp")
     fit = band(frequency, STAGE_BAND)
-    gain = model.fit_rational(frequency[fit], -stage[fit], 2, 4)
-    for name, (_, denominator) in (("preamp", preamp), ("stage", gain)):
-        if np.real(np.roots(denominator[::-1])).max() >= 0:
-            raise WaveformError(f"the {name} fit has a pole in the right half-plane")
+    gain = best_fit(frequency[fit], -stage[fit], "stage")
 
     front = read_wrdata(folder / "front_noise.dat")
     parallel = density_at(front.scale, front["pre_noise"], 1e5)

@@ -108,3 +108,26 @@ def test_command_fails_on_missing_or_garbled_parameters(tmp_path, capsys):
     assert model.main(["--parameters", str(good), "--charge", "5p"]) == 1
     assert model.main(["--parameters", str(good), "--charge", "0.3p"]) == 0
     assert "range = 0" in capsys.readouterr().out
+
+
+def test_best_fit_keeps_a_stable_transfer():
+    from pumrix.model_bench import best_fit
+
+    frequency = np.logspace(4, 8, 80)
+    numerator = [R_F]
+    denominator = [1.0, 2 * TAU, TAU ** 2]
+    response = model.polynomial_transfer(numerator, denominator, frequency)
+    fitted_numerator, fitted_denominator = best_fit(frequency, response, "test")
+    fitted = model.polynomial_transfer(fitted_numerator, fitted_denominator, frequency)
+    assert np.max(np.abs(fitted / response - 1)) < 1e-3
+    assert np.real(np.roots(fitted_denominator[::-1])).max() < 0
+
+
+def test_best_fit_refuses_an_unstable_transfer():
+    from pumrix.model_bench import best_fit
+    from pumrix.waveform import WaveformError
+
+    frequency = np.logspace(4, 8, 80)
+    growing = model.polynomial_transfer([R_F], [1.0, -2 * TAU, TAU ** 2], frequency)
+    with pytest.raises(WaveformError):
+        best_fit(frequency, growing, "test")
