@@ -65,7 +65,7 @@ Operating conditions
 Results
 -------
 
-RESULTS_TABLE
+The figure of every row at every corner is in the results table of the README, from one sign-off run of the schematic. The rows not met yet, and the reasons, are listed in signoff/pending.
 
 Figures
 -------

@@ -19,62 +19,62 @@ Findings on the first plan
      - Source-follower class-AB output cannot sink 80 uA at PRE = 0.40 V, nor reach 1.20 V, at 1.71 V.
      - high
      - push-pull output devices are common-source, only the bias loop is source-coupled
-     - inl at ss_cold with 4 pC, preamp_loop
+     - preamp_loop 75.0 to 76.6 deg; inl at ss_cold 5.80%, not met and listed
    * - R2
      - The ADC sampled OUT on the edge that reset the buffer, so OUT had no hold time.
      - high
      - bank Y stays on the buffer until 1.0 ns, benches sample OUT 0.5 ns after the edge through a clocked 2 pF switch
-     - channel, settle
+     - channel range_errors 0 at every corner; settle 0.012 to 0.082%
    * - R3
      - Selects become valid 2.2 to 2.5 ns after the edge at slow corners, after a flip at 2.0 ns.
      - high
      - flip at 3.0 ns and only on a valid select
-     - settle at ss_hot, channel range_errors
+     - settle 0.075% at ss_hot; channel range_errors 0; flow setup slack 0.002 ns
    * - R4
      - The charge formula had the wrong sign and the PRE gain, so the charge read 6 to 10% off.
      - medium
      - charge = (pedestal - OUT) x 3^RANGE / (9 x 0.18 V/pC) at the sampled peak of OUT
-     - channel charge_error_pct
+     - channel charge_error_pct at tt, see the results table
    * - R5
      - Standard-threshold devices do not fit at 1.71 V and 0 C (switch dead band, input pairs, servo gate).
      - medium
      - low-threshold devices for switches, input pairs and the servo source
-     - headroom at ss_cold, see Headroom
+     - the headroom runs at ss_cold (Headroom at ss_cold)
    * - R6
      - Equal crossover equalises delay but not shape, giving 1 to 3.9% Pk-1/Pk spread, and a fixed phase lands on the peak-index flip.
      - high
      - nulling resistors, summing nodes padded 5 : 2 : 1, spread over five sampling phases with Pk from range 9
-     - pkratio, pk_spread_mismatch
+     - pkratio 0.56 to 1.03% nominal, 1.75% worst of 40 mismatch samples
    * - R7
      - Reset to 0.6 V made a 0.68 V step that a 60 deg buffer settles in 17.4 ns.
      - high
      - VREF at mid-swing (0.75 V), step at most 0.48 V, buffer phase margin 70 deg as a target
-     - settle, buffer_loop
+     - settle 0.082% at worst; buffer_loop 63.5 to 69.9 deg
    * - R8
      - Aggressor and ENC budgets used the PRE gain, and a servo source referred to ground injects supply noise.
      - medium
      - budgets at OUT9, servo gate bypassed to VDD, aggressor centred on the operating VDD
-     - aggressor, enc
+     - aggressor 6868 to 10485 e and enc 4483 e at ss_hot, both not met and listed
    * - R9
      - 4 pC at ff_cold reaches the clamp knee and compresses range 1 and the top range-9 samples.
      - high
      - 0.18 V/pC nominal, range 1 unclamped, clamps 0.17 V past the threshold
-     - inl at every corner, gain_loop clamped
+     - gain_loop 72.4 to 73.5 deg with the clamps; inl not met and listed
    * - R10
      - A 68 mV step at IN compresses the input device's gm at I_D/gm = 80 mV.
      - high
      - input device at I_D/gm of at least 0.15 V
-     - inl with 1 ns charges at 4 pC
+     - inl with 1 ns charges up to 4 pC, not met and listed
    * - R11
      - The servo must source up to 30 uA, and a standard PMOS with 25 kohm degeneration cannot.
      - medium
      - low-threshold PMOS, at most 0.45 V across the degeneration
-     - baseline at every corner, enc
+     - baseline 0.14 to 0.17 mV
    * - R12
      - The CPU allowances summed to 45 minutes of CI, and 300 ns pulse spacing left a 1.1% tail.
      - medium
      - 6, 1 and 2 minute caps, pulses at least 400 ns apart
-     - bench CPU times in the README
+     - bench run times in the README; channel and inl exceed their caps, listed
 
 Cases from a second review of the plan
 --------------------------------------
@@ -92,7 +92,7 @@ Cases from a second review of the plan
      - With the comparators after the filters, a 4 pC pulse clamps A9 at 7 ns while OUT9 at 18 ns is only 0.62 V down, so a sample reading 60% low passes as range 0.
      - high
      - comparators sense A9 and A3 ahead of the filters, and an exceeded range stays deselected for one more decision
-     - channel range_errors, which checks every automatic sample against the unclamped range-1 filter output
+     - channel range_errors, which checks every automatic sample against the unclamped range-1 filter output: 0 at every corner
    * - S2
      - In automatic mode the pedestal is always a range-9 sample, whose untrimmed baseline differs from the range-1 baseline, so a 1.5 pC charge reads 30% high.
      - medium
@@ -122,7 +122,7 @@ Moving the comparators ahead of the filters, holding an exceeded range off and m
      - A hold-off of one decision is too short. At 4 pC, A9 leaves its clamp 186 ns after the charge while OUT9 is still 446 mV short of its unclamped value, and the first range-9 sample after the hold-off reads 13.4 mV low (1.9% of range full scale). Both the stage pole and the filter must forget the clamp.
      - high
      - an exceeded range stays deselected for three decisions, which leaves 0.16 mV, and the history runs on in FORCE mode
-     - logic bench hold-off sequence, channel range_errors
+     - logic bench hold-off sequence (0 failures; the planted one-decision hold-off gives 328), channel range_errors 0
    * - D2
      - The sampled peak falls 0 to 3.9% below the true peak across the sampling phase, the fixed 0.18 V/pC carries the untrimmed process spread, and finite loop gain moves the range-9 to range-1 ratio (0.8% at 60 dB).
      - medium
@@ -142,4 +142,4 @@ Moving the comparators ahead of the filters, holding an exceeded range off and m
      - FORCE and the two FORCE_RANGE bits pass separate synchronisers, so a change from 01 to 10 can resolve as 00 or 11 for one decision.
      - low
      - FORCE_RANGE is taken only while FORCE is low and held while it is high, so a change under FORCE never reaches the range; a forced 3 selects gain 1, and RANGE is read from the select registers
-     - logic bench case of a code changed under FORCE
+     - logic bench case of a code changed under FORCE (0 failures)

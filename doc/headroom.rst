@@ -1,7 +1,7 @@
 Headroom at ss_cold
 ===================
 
-Each block's shortest bench or an operating point of its bench deck was run once at ss_cold (ss, 1.71 V, 0 C) with the schematic. The margin is V_DS - V_DSAT of each input pair, tail, current source and switch, or the gate drive of a switch against its threshold. The rule is at least 0.1 V. The gain core's rework at the time of these runs had its own operating point with ideal tap sources and 10 uA bias, and the others used the bias cell.
+Each block's shortest bench, or an operating point of its bench deck, was run once at ss_cold (ss, 1.71 V, 0 C) on the schematic after its last change. The margin is V_DS - V_DSAT of each input pair, tail, current source and switch, or the gate drive of a switch against its threshold. The rule is at least 0.1 V.
 
 Front end
 ---------
@@ -13,37 +13,43 @@ Front end
      - Margin
      - Note
    * - preamp input M1
-     - 1.26 V
+     - 0.42 V
+     -
+   * - preamp input cascode MNK
+     - 0.64 V
      -
    * - preamp fold source MP0
-     - 0.119 V
-     - tightest device of the preamp
+     - 0.19 V
+     -
    * - preamp fold cascode MPC
-     - 0.261 V
+     - 0.22 V
      -
-   * - preamp output bias MPT, MNB
-     - 0.287 V, 0.614 V
+   * - preamp cascode diode MPK
+     - 0.15 V
      -
-   * - preamp mirror MNZ, MNY
-     - 0.584 V, 0.857 V
+   * - preamp mirror MNY, bias MPT
+     - 0.57 V, 0.59 V
      -
-   * - preamp class-AB bias MPS2
-     - below zero
-     - in triode at tt as well; it sets only the idle current of the output stage
+   * - preamp output MNO at the baseline
+     - 0.20 V
+     -
+   * - preamp output source MPO
+     - 1.16 V at the baseline
+     - about 0.36 V with PRE 0.8 V above the baseline
    * - servo pair MA, MB
-     - 0.556 V
+     - 0.56 V
      -
    * - servo sinks MKA, MKB
-     - 0.166 V
+     - 0.17 V
      -
    * - servo cascode MCB
-     - 0.213 V
+     - 0.21 V
      -
    * - servo mirror MMA, MMB
-     - 0.114 V
+     - 0.11 V
      -
    * - servo source MPS
-     - 0.737 V
+     - 0.74 V
      - 0.42 V across its degeneration at 10 uA of leakage
 
 Gain core
@@ -53,14 +59,23 @@ Gain core
    :header-rows: 1
 
    * - Device
-     - Margin
-     - Note
-   * - gain-1 input-pair tail
-     - V_SD 0.14 V, so under 0.1 V above V_DSAT
-     - fails the rule; listed in signoff/pending
-   * - gain-9 pair and mirror (tt)
-     - 0.25 V and 0.50 V
-     - not extracted at ss_cold
+     - Gain 9
+     - Gain 3
+     - Gain 1
+   * - input pair, mirror side and output side
+     - 0.38 V, 0.35 V
+     - 0.49 V, 0.46 V
+     - 0.49 V, 0.46 V
+   * - tail
+     - 0.30 V
+     - 0.19 V
+     - 0.19 V
+   * - mirror, second stage, output load
+     - at least 0.51 V, 0.96 V, 0.41 V
+     - the same
+     - the same
+
+The series current limit of each second stage works in triode by design. At the crossing of ff, 85 C and 1.71 V, the gain-9 pair has only about 0.06 V, which is listed in signoff/pending.
 
 Back end
 --------
@@ -71,23 +86,26 @@ Back end
    * - Device
      - Margin
      - Note
-   * - buffer input pair
-     - 0.37 V
+   * - buffer input pair M1, M2
+     - 0.45 V
      -
-   * - buffer tail
-     - 0.12 V
+   * - buffer tail MB3
+     - 41 mV
+     - fails the rule; listed in signoff/pending
+   * - buffer mirror M4, output M5, output source MB4
+     - 0.68 V, 0.58 V, 0.76 V
      -
-   * - buffer output source at BUF = 0.75 V
-     - 0.79 V
-     - about 0.29 V at BUF = 1.25 V
-   * - buffer output NMOS at BUF = 0.75 V
-     - 0.59 V
-     - 0.20 V at BUF = 0.35 V
-   * - track/hold transmission gates, 0.3 to 1.3 V
-     - 109 to 591 ohm on
-     - highest at 0.95 V
-   * - buffer reset switch
-     - PMOS gate drive 0.30 V above threshold
-     - the NMOS is off at 0.75 V, so the PMOS carries the reset
+   * - reference and summing switches (NMOS only) at 0.75 V
+     - gate drive 0.20 V, 285 ohm
+     -
+   * - input and buffer transmission gates at 0.75 V
+     - 273 ohm
+     -
+   * - reset switch from SUM to VREF
+     - gate drive 0.19 V, with a PMOS half
+     -
+   * - reset switch from the first stage to BUF near 0.83 V
+     - gate drive 0.11 V, with a PMOS half
+     -
 
-The comparators' input pairs were not extracted at ss_cold. The comparator decides within 0.6 to 0.7 ns for 1 to 3 mV at ss_cold in a scratch run.
+The comparators' input pairs were not extracted at ss_cold. The comparator decides within 0.6 to 0.7 ns for 1 to 3 mV at ss_cold in a hand-run deck of its own.

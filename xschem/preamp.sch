@@ -170,10 +170,10 @@ C {lab_pin.sym} 2000 870 0 0 {name=l_RF_P sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RF_M sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1980 900 0 0 {name=l_RF_B sig_type=std_logic lab=VSS}
 T {21.3 kohm} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=43.8 L=43.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=44.1 L=44.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 0 {name=l_CF_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2400 930 0 0 {name=l_CF_c1 sig_type=std_logic lab=IN}
-T {3.86 pF, RF CF = 2 tau gives two equal poles; trimmed so the sampled-peak gain centres on 0.18 V/pC over the sampling phase} 2440 940 0 0 0.2 0.2 {}
+T {3.91 pF, RF CF = 2 tau gives two equal poles; trimmed so the sampled-peak gain centres on 0.18 V/pC over the sampling phase} 2440 940 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw_IN m=1 value=0.2p}
 C {lab_pin.sym} 0 1170 0 0 {name=l_Cw_IN_p sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 1230 0 0 {name=l_Cw_IN_m sig_type=std_logic lab=VSS}

@@ -1,0 +1,82 @@
+"""Writes the results table of the README and the datasheet from a sign-off run's spec/values.csv."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+
+
+def rows_of(configurations):
+    rows = []
+    for path in configurations:
+        rows += tomllib.loads(Path(path).read_text()).get("spec", [])
+    return rows
+
+
+def figures_of(values):
+    figures = {}
+    with open(values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            if corner.endswith("_sample") or "_sample_" in corner:
+                corner = corner.split("_sample")[0]
+            key = (record["row"], corner)
+            value = float(record["value"])
+            figures.setdefault(key, []).append(value)
+    return figures
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts)
+
+
+def worst(row, values):
+    if "max" in row and "min" not in row:
+        return max(values)
+    if "min" in row and "max" not in row:
+        return min(values)
+    return max(values, key=abs)
+
+
+def meets(row, value):
+    return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
+
+
+def table(rows, figures):
+    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|" + "---|" * len(CORNERS)]
+    for row in rows:
+        cells = []
+        for corner in CORNERS:
+            values = figures.get((row["name"], corner))
+            if not values:
+                cells.append("")
+                continue
+            value = worst(row, values)
+            mark = "" if meets(row, value) else " (missed)"
+            count = f" worst of {len(values)}" if len(values) > 1 else ""
+            cells.append(f"{value:.4g}{mark}{count}")
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 tools/results_table.py")
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("configurations", nargs="+", help="limits and configuration files with [[spec]] rows")
+    arguments = parser.parse_args(argv)
+    print(table(rows_of(arguments.configurations), figures_of(arguments.values)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
