@@ -78,4 +78,4 @@ The whole channel at tt: the ADC samples of OUT and the range code for the force
 
 The three filter outputs for 0.3 pC at tt, each normalised to its own peak.
 
-Both plots are drawn by tools/plots.py from the run folders named in their titles.
+Both plots are drawn by tools/plots.py from the channel and pkratio runs at tt of the CI script's sign-off run of 2026-12-20 (schematic).

@@ -19,7 +19,7 @@ Findings on the first plan
      - Source-follower class-AB output cannot sink 80 uA at PRE = 0.40 V, nor reach 1.20 V, at 1.71 V.
      - high
      - push-pull output devices are common-source, only the bias loop is source-coupled
-     - preamp_loop 75.0 to 76.6 deg; inl at ss_cold 5.80%, not met and listed
+     - preamp_loop 75.2 to 76.7 deg; inl at ss_cold 5.58%, not met and listed
    * - R2
      - The ADC sampled OUT on the edge that reset the buffer, so OUT had no hold time.
      - high
@@ -34,7 +34,7 @@ Findings on the first plan
      - The charge formula had the wrong sign and the PRE gain, so the charge read 6 to 10% off.
      - medium
      - charge = (pedestal - OUT) x 3^RANGE / (9 x 0.18 V/pC) at the sampled peak of OUT
-     - channel charge_error_pct at tt, see the results table
+     - channel charge_error_pct 4.38% at tt
    * - R5
      - Standard-threshold devices do not fit at 1.71 V and 0 C (switch dead band, input pairs, servo gate).
      - medium
@@ -44,7 +44,7 @@ Findings on the first plan
      - Equal crossover equalises delay but not shape, giving 1 to 3.9% Pk-1/Pk spread, and a fixed phase lands on the peak-index flip.
      - high
      - nulling resistors, summing nodes padded 5 : 2 : 1, spread over five sampling phases with Pk from range 9
-     - pkratio 0.56 to 1.03% nominal, 1.75% worst of 40 mismatch samples
+     - pkratio 0.56 to 1.04% nominal, 1.76% worst of 40 mismatch samples
    * - R7
      - Reset to 0.6 V made a 0.68 V step that a 60 deg buffer settles in 17.4 ns.
      - high
@@ -54,7 +54,7 @@ Findings on the first plan
      - Aggressor and ENC budgets used the PRE gain, and a servo source referred to ground injects supply noise.
      - medium
      - budgets at OUT9, servo gate bypassed to VDD, aggressor centred on the operating VDD
-     - aggressor 6868 to 10485 e and enc 4483 e at ss_hot, both not met and listed
+     - aggressor 6864 to 8542 e and enc 4517 e at ss_hot, both not met and listed
    * - R9
      - 4 pC at ff_cold reaches the clamp knee and compresses range 1 and the top range-9 samples.
      - high
@@ -97,7 +97,7 @@ Cases from a second review of the plan
      - In automatic mode the pedestal is always a range-9 sample, whose untrimmed baseline differs from the range-1 baseline, so a 1.5 pC charge reads 30% high.
      - medium
      - one pedestal for each RANGE code, measured with FORCE and no charge, in the formula, the model and the channel bench
-     - channel charge_error_pct
+     - channel charge_error_pct 4.38% at tt
    * - S3
      - The servo holds the mean of PRE, so a sustained pulse train moves the range-9 baseline up by 189 mV at 1 uA of mean photocurrent.
      - medium

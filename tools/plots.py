@@ -18,10 +18,14 @@ from pumrix.waveform import read_wrdata  # noqa: E402
 def channel_plot(run, output, vdd):
     waves = read_wrdata(run / "channel.dat")
     words = measure.AdcWords(waves, vdd)
+
+    # words before the reset is released carry no sample
+    words.keep(words.sampled > 30e-9)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.2), sharex=True)
     top.plot(waves.scale * 1e6, waves["out1ref"], color="0.6", linewidth=0.8, label="OUT1 filter")
     top.plot(words.sampled * 1e6, words.value, ".", markersize=3, label="ADC sample of OUT")
     top.set_ylabel("V")
+    top.set_ylim(0.3, 1.3)
     top.legend(loc="lower right", fontsize=7)
     bottom.step(words.sampled * 1e6, words.code, where="post")
     bottom.set_ylabel("RANGE")

@@ -16,27 +16,27 @@ The charge of a sample is (pedestal(RANGE) − OUT) × 3^RANGE / (9 × 0.18 V/pC
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the sign-off run of 2026-12-20 (signoff run signoff/pumrix.toml), which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes this table from the run's spec/values.csv. Rows marked missed stand in signoff/pending with their reasons.
+Every figure below is from the schematic (no layout is drawn yet), from the sign-off run of the CI script on a clean clone, 2026-12-20, which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes this table from the run's spec/values.csv. Rows marked missed stand in signoff/pending with their reasons.
 
 | Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| channel_charge | <= 5 | % | 5.419 (missed) |  |  |  |
+| channel_charge | <= 5 | % | 4.381 |  |  |  |
 | channel_ranges | <= 0 | count | 0 | 0 | 0 | 0 |
 | power | <= 30 | mW | 19.61 |  |  |  |
-| enc | <= 4000 | e | 3932 | 4483 (missed) | 3835 | 3679 |
-| enc_stretch (stretch) | <= 3000 | e | 3932 (missed) | 4483 (missed) | 3835 (missed) | 3679 (missed) |
-| inl | <= 0.3 | % | 2.634 (missed) | 18.81 (missed) | 5.795 (missed) | 0.3658 (missed) |
-| pk_spread | <= 2 | % | 0.6183 | 0.5584 | 1.033 | 0.6849 |
-| pk_spread_mismatch | <= 2 | % | 1.392 worst of 10 | 1.157 worst of 10 | 1.729 worst of 10 | 1.753 worst of 10 |
+| enc | <= 4000 | e | 3961 | 4517 (missed) | 3864 | 3704 |
+| enc_stretch (stretch) | <= 3000 | e | 3961 (missed) | 4517 (missed) | 3864 (missed) | 3704 (missed) |
+| inl | <= 0.3 | % | 2.57 (missed) | 18.45 (missed) | 5.577 (missed) | 0.44 (missed) |
+| pk_spread | <= 2 | % | 0.6247 | 0.5615 | 1.039 | 0.6879 |
+| pk_spread_mismatch | <= 2 | % | 1.399 worst of 10 | 1.163 worst of 10 | 1.737 worst of 10 | 1.758 worst of 10 |
 | settling | <= 0.1 | % | 0.02451 | 0.07457 | 0.08239 | 0.01193 |
-| aggressor | <= 3000 | e | 8509 (missed) | 7405 (missed) | 6868 (missed) | 1.049e+04 (missed) |
+| aggressor | <= 3000 | e | 8515 (missed) | 7398 (missed) | 6864 (missed) | 8542 (missed) |
 | baseline | <= 5 | mV | 0.14 | 0.17 | 0.15 | 0.15 |
-| servo_stability | >= 45 | deg | 65.68 | 65.11 | 65.68 | 65.99 |
-| preamp_stability | >= 60 | deg | 76 | 76.36 | 76.61 | 75 |
-| gain_stability | >= 60 | deg | 73.13 | 73.46 | 72.39 | 72.97 |
+| servo_stability | >= 45 | deg | 65.67 | 65.1 | 65.67 | 65.98 |
+| preamp_stability | >= 60 | deg | 76.16 | 76.51 | 76.72 | 75.21 |
+| gain_stability | >= 60 | deg | 73.14 | 73.47 | 72.4 | 72.97 |
 | buffer_stability | >= 60 | deg | 66.36 | 68.36 | 69.91 | 63.52 |
 | bias_startup | <= 5 | us | 0.1893 | 0.2021 | 0.1958 | 0.1691 |
-| model_agreement | <= 1 | % | 0.2776 | 0.8267 | 0.2658 | 0.6553 |
+| model_agreement | <= 1 | % | 0.2804 | 0.8134 | 0.2695 | 0.6392 |
 | logic_bench | <= 0 | count | 0 |  |  |  |
 | logic_setup | >= 0 | ns | 0.0019 |  |  |  |
 | logic_hold | >= 0 | ns | 0.1499 |  |  |  |
@@ -89,22 +89,22 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Seconds of one CPU for each run in the sign-off run of 2026-12-20 (signoff run signoff/pumrix.toml) (8 runs at a time on 8 cores), written by tools/bench_times.py from the run folders. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. The channel and inl benches exceed theirs, which stands in signoff/pending. The logic, flow and model commands are not timed here; the flow takes about 1.5 minutes.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-20 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. The channel and inl benches exceed theirs, which stands in signoff/pending. The logic, flow and model commands are not timed here; the flow takes about 1.5 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 178 s | 163 s | 178 s | 193 s |
-| baseline | 2 s | 2 s | 3 s | 3 s |
-| buffer_loop | 1 s | 1 s | 1 s | 1 s |
-| channel | 583 s | 519 s | 517 s | 588 s |
-| enc | 13 s | 12 s | 12 s | 12 s |
+| aggressor | 207 s | 192 s | 175 s | 197 s |
+| baseline | 2 s | 3 s | 2 s | 2 s |
+| buffer_loop | 0 s | 0 s | 1 s | 0 s |
+| channel | 632 s | 587 s | 589 s | 641 s |
+| enc | 11 s | 10 s | 11 s | 11 s |
 | flow |  |  |  |  |
-| gain_loop | 12 s | 13 s | 14 s | 11 s |
-| inl | 570 s | 473 s | 508 s | 567 s |
+| gain_loop | 11 s | 11 s | 12 s | 11 s |
+| inl | 601 s | 551 s | 574 s | 609 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 9 s, samples 8 to 10 s | 9 s, samples 7 to 11 s | 8 s, samples 7 to 10 s | 10 s, samples 7 to 8 s |
-| preamp_loop | 6 s | 5 s | 5 s | 6 s |
-| servo_loop | 2 s | 2 s | 3 s | 2 s |
-| settle | 64 s | 51 s | 60 s | 70 s |
+| pkratio | 10 s, samples 6 to 9 s | 9 s, samples 6 to 7 s | 7 s, samples 6 to 7 s | 8 s, samples 6 to 7 s |
+| preamp_loop | 5 s | 5 s | 5 s | 5 s |
+| servo_loop | 2 s | 2 s | 2 s | 3 s |
+| settle | 52 s | 61 s | 59 s | 54 s |
 | startup | 1 s | 1 s | 1 s | 1 s |
