@@ -1,6 +1,5 @@
 import numpy as np
 
-from pumrix.waveform import WaveformError
 
 ELECTRONS_PER_PC = 6.241509e6
 GAIN_V_PER_PC = 0.18
@@ -146,7 +145,8 @@ def range_errors(words, pedestal, reference, reference_base, automatic, gain=GAI
     """Samples with a wrong range code or an output beyond its range.
 
     reference is the range-1 filter output at each sampling instant, which no clamp touches;
-    reference_base is its value before the charge. Every automatic sample is checked.
+    reference_base is its quiet level, so tails of earlier charges count on both sides.
+    Every automatic sample is checked.
     """
     count = 0
     for index in np.nonzero(automatic)[0]:
@@ -260,5 +260,3 @@ def aggressor_error_e(words, start, gain=GAIN_V_PER_PC):
         raise MeasureError("aggressor run left range 9")
     return float(electrons_from_volts(worst, gain))
 
-
-__all__ = [name for name in dir() if not name.startswith("_")] + ["WaveformError"]
