@@ -63,7 +63,7 @@ def channel(folder, vdd):
     if quiet.sum() < 2:
         raise measure.MeasureError("no quiet window before the first charge")
     base = np.full(len(words), float(np.mean(waves["out1ref"][quiet])))
-    settled = words.sampled > starts[0] - 100e-9
+    settled = words.sampled > first - 100e-9
     automatic = ~forced & settled
     errors = measure.range_errors(words, pedestal, reference, base, automatic)
 

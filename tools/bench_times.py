@@ -32,7 +32,8 @@ def main(argv=None):
             if value is None and not times:
                 cells.append("")
             elif times:
-                cells.append(f"{value or 0:.0f} s, samples {min(times):.0f} to {max(times):.0f} s")
+                nominal = "" if value is None else f"{value:.0f} s, "
+                cells.append(f"{nominal}samples {min(times):.0f} to {max(times):.0f} s")
             else:
                 cells.append(f"{value:.0f} s")
         print(f"| {bench.name} | " + " | ".join(cells) + " |")

@@ -1,4 +1,4 @@
-"""Writes the results table of the README and the datasheet from a sign-off run's spec/values.csv."""
+"""Writes the results table of the README from a sign-off run's spec/values.csv."""
 
 import argparse
 import csv
