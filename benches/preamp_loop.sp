@@ -21,16 +21,16 @@ cw_ib_srv ib_srv 0 0.1p
 * Rf and Cf sit inside the preamp on its IN pin, so no wire outside the cell carries the loop.
 * Copies driven from PRE and IN return their current to those nodes and cancel them, and a
 * third pair closes the loop through det, so the whole loop passes the probe. Sizes follow the preamp.
-xrf_outer det pre 0 sky130_fd_pr__res_high_po_0p35 L=20.4 mult=1 m=1
-xcf_outer pre det sky130_fd_pr__cap_mim_m3_1 W=44.1 L=44.1 MF=1 m=1
+xrf_outer det pre 0 sky130_fd_pr__res_high_po_0p35 L=21.3 mult=1 m=1
+xcf_outer pre det sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2 MF=1 m=1
 ein_copy in_copy 0 in 0 1
 epre_copy pre_copy 0 pre 0 1
 vrf_in in_copy rf_in 0
 vrf_pre pre_copy rf_pre 0
 vcf_in in_copy cf_in 0
 vcf_pre pre_copy cf_pre 0
-xrf_copy rf_in rf_pre 0 sky130_fd_pr__res_high_po_0p35 L=20.4 mult=1 m=1
-xcf_copy cf_pre cf_in sky130_fd_pr__cap_mim_m3_1 W=44.1 L=44.1 MF=1 m=1
+xrf_copy rf_in rf_pre 0 sky130_fd_pr__res_high_po_0p35 L=21.3 mult=1 m=1
+xcf_copy cf_pre cf_in sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2 MF=1 m=1
 frf_in 0 in vrf_in 1
 frf_pre 0 pre vrf_pre 1
 fcf_in 0 in vcf_in 1

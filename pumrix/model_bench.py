@@ -109,13 +109,16 @@ def density_at(frequency, spectrum, target):
 
 
 def best_fit(frequency, response, name):
-    """The stable fit of lowest worst-case error among a few orders."""
+    """The stable fit of lowest worst-case error, against the largest response, among a few orders."""
     best = None
+    scale = np.max(np.abs(response))
     for orders in FIT_ORDERS:
         numerator, denominator = model.fit_rational(frequency, response, *orders)
         if np.real(np.roots(denominator[::-1])).max() >= 0:
             continue
-        error = np.max(np.abs(model.polynomial_transfer(numerator, denominator, frequency) / response - 1))
+
+        # a relative error would be ruled by the far stop band, where the response is too small to shape the pulse
+        error = np.max(np.abs(model.polynomial_transfer(numerator, denominator, frequency) - response)) / scale
         if best is None or error < best[0]:
             best = (error, (numerator, denominator))
     if best is None:

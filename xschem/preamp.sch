@@ -111,34 +111,34 @@ C {lab_pin.sym} 780 600 0 0 {name=l_MP0_G sig_type=std_logic lab=PG}
 C {lab_pin.sym} 820 630 0 0 {name=l_MP0_D sig_type=std_logic lab=FOLD}
 C {lab_pin.sym} 820 600 0 0 {name=l_MP0_B sig_type=std_logic lab=VDD}
 T {4.2 mA source, large overdrive for low noise} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPC W=120 L=0.5 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPC W=480 L=0.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l_MPC_S sig_type=std_logic lab=FOLD}
 C {lab_pin.sym} 1180 600 0 0 {name=l_MPC_G sig_type=std_logic lab=PBC}
 C {lab_pin.sym} 1220 630 0 0 {name=l_MPC_D sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1220 600 0 0 {name=l_MPC_B sig_type=std_logic lab=VDD}
-T {fold cascode 0.4 mA} 1240 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MNZ W=32 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {fold cascode 0.4 mA, wide so that FOLD keeps MP0 saturated at 2 mA} 1240 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 600 0 0 {name=MNZ W=128 L=1 nf=32 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l_MNZ_D sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1580 600 0 0 {name=l_MNZ_G sig_type=std_logic lab=Z}
 C {lab_pin.sym} 1620 630 0 0 {name=l_MNZ_S sig_type=std_logic lab=ZS}
 C {lab_pin.sym} 1620 600 0 0 {name=l_MNZ_B sig_type=std_logic lab=VSS}
-T {mirror diode, low threshold to leave room for RZ} 1640 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MNY W=8 L=1 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {mirror diode, wide so that Z moves little at the 2 mA of a 4 pC charge} 1640 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 600 0 0 {name=MNY W=32 L=1 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 0 {name=l_MNY_D sig_type=std_logic lab=GN}
 C {lab_pin.sym} 1980 600 0 0 {name=l_MNY_G sig_type=std_logic lab=Z}
 C {lab_pin.sym} 2020 630 0 0 {name=l_MNY_S sig_type=std_logic lab=YS}
 C {lab_pin.sym} 2020 600 0 0 {name=l_MNY_B sig_type=std_logic lab=VSS}
-T {4:1 mirror adds the inversion for the common-source output, large for low flicker noise} 2040 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_2p85.sym} 2400 600 0 0 {name=RZ L=2 model=res_high_po_2p85 spiceprefix=X mult=1}
+T {4:1 mirror adds the inversion for the common-source output, wide to stay saturated at six times its standing current} 2040 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_5p73.sym} 2400 600 0 0 {name=RZ L=1 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 570 0 0 {name=l_RZ_P sig_type=std_logic lab=ZS}
 C {lab_pin.sym} 2400 630 0 0 {name=l_RZ_M sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2380 600 0 0 {name=l_RZ_B sig_type=std_logic lab=VSS}
 T {mirror degeneration, four units of RY} 2440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2800 600 0 0 {name=RY L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_1p41.sym} 2800 600 0 0 {name=RY L=1 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 570 0 0 {name=l_RY_P sig_type=std_logic lab=YS}
 C {lab_pin.sym} 2800 630 0 0 {name=l_RY_M sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2780 600 0 0 {name=l_RY_B sig_type=std_logic lab=VSS}
-T {mirror degeneration, 0.1 V, cuts the mirror noise at GN} 2840 640 0 0 0.2 0.2 {}
+T {mirror degeneration, light so that YS stays below GN during a pulse} 2840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 900 0 0 {name=MPT W=20 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l_MPT_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 900 0 0 {name=l_MPT_G sig_type=std_logic lab=PG}
@@ -157,23 +157,23 @@ C {lab_pin.sym} 780 900 0 0 {name=l_MNO_G sig_type=std_logic lab=GN}
 C {lab_pin.sym} 820 930 0 0 {name=l_MNO_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=l_MNO_B sig_type=std_logic lab=VSS}
 T {common-source pull-down, the only driven output device} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC1 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l_CC1_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1200 930 0 0 {name=l_CC1_c1 sig_type=std_logic lab=GN}
-T {miller, sets the 40 ns peak with CC2} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CC2 model=cap_mim_m3_1 W=44 L=44 MF=1 spiceprefix=X}
+T {miller, sets two equal poles with CC2} 1240 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CC2 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l_CC2_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CC2_c1 sig_type=std_logic lab=GN}
-T {miller, sets the 40 ns peak with CC1} 1640 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RF L=20.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {miller, sets two equal poles with CC1} 1640 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RF L=21.3 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l_RF_P sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RF_M sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1980 900 0 0 {name=l_RF_B sig_type=std_logic lab=VSS}
-T {21.3 kohm} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=44.1 L=44.1 MF=1 spiceprefix=X}
+T {22.2 kohm, sets 0.18 V/pC at the sampled OUT peak} 2040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=43.2 L=43.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 0 {name=l_CF_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2400 930 0 0 {name=l_CF_c1 sig_type=std_logic lab=IN}
-T {3.91 pF, RF CF = 2 tau gives two equal poles; trimmed so the sampled-peak gain centres on 0.18 V/pC over the sampling phase} 2440 940 0 0 0.2 0.2 {}
+T {3.75 pF, RF CF = 83 ns is twice the pole time constant} 2440 940 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw_IN m=1 value=0.2p}
 C {lab_pin.sym} 0 1170 0 0 {name=l_Cw_IN_p sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 1230 0 0 {name=l_Cw_IN_m sig_type=std_logic lab=VSS}

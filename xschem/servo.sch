@@ -167,10 +167,10 @@ C {lab_pin.sym} 1180 900 0 0 {name=l_MQB_G sig_type=std_logic lab=CB}
 C {lab_pin.sym} 1220 870 0 0 {name=l_MQB_S sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1220 900 0 0 {name=l_MQB_B sig_type=std_logic lab=VDD}
 T {mirror cascode} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CINT model=cap_mim_m3_1 W=130 L=130 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CINT model=cap_mim_m3_1 W=184 L=184 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l_CINT_c0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CINT_c1 sig_type=std_logic lab=GS}
-T {integrator, 34 pF, scaled with the amplifier Gm} 1640 940 0 0 0.2 0.2 {}
+T {integrator, 68 pF, halves the crossover and the servo noise that passes below it} 1640 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RDEG L=12.1 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l_RDEG_P sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RDEG_M sig_type=std_logic lab=SDEG}
