@@ -8,8 +8,14 @@ icharge in detector_bias pwl(0 0
 + 800n 0 800.1n 1m 801n 1m 801.1n 0
 + 1500n 0 1500.1n 4m 1501n 4m 1501.1n 0)
 
+* copies of Rf and Cf, for the passive time constant at this corner
+vrf_copy rf_top 0 1
+xrf_copy rf_top 0 0 sky130_fd_pr__res_high_po_0p35 L=21.3 mult=1 m=1
+vcf_copy cf_top 0 pwl(0 0 1u 1)
+xcf_copy cf_top 0 sky130_fd_pr__cap_mim_m3_1 W=43.2 L=43.2 MF=1 m=1
+
 .control
-save v(pre) v(out9) v(out1) v(in)
+save v(pre) v(out9) v(out1) v(in) i(vrf_copy) i(vcf_copy)
 tran 0.1n 1800n
 
 * range-9 tail of the small charge, 390 ns after it
@@ -51,6 +57,10 @@ let pre_delay1 = 1e9 * pre_time1
 * two equal poles of 41.5 ns leave 1.45% at 300 ns
 let pre_left = 100 * (pre_later1 - pre_base1) / pre_peak1
 
+meas tran rf_current find i(vrf_copy) at=500n
+meas tran cf_current find i(vcf_copy) at=500n
+let rf_cf = 1e9 * (1 / abs(rf_current)) * abs(cf_current) * 1u
+echo "rf_cf_ns = $&rf_cf"
 echo "pre_peak1_v = $&pre_peak1"
 echo "pre_peak4_v = $&pre_peak4"
 echo "pre_delay1_ns = $&pre_delay1"

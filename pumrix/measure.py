@@ -260,3 +260,26 @@ def aggressor_error_e(words, start, gain=GAIN_V_PER_PC):
         raise MeasureError("aggressor run left range 9")
     return float(electrons_from_volts(worst, gain))
 
+
+
+def two_pole_pulse(time, tau):
+    """Impulse response of two equal real poles, scaled to a peak of 1 at t = tau."""
+    if tau <= 0:
+        raise MeasureError("a pole time constant must be positive")
+    time = np.asarray(time, dtype=float)
+    return np.where(time > 0, time / tau * np.exp(1 - time / tau), 0.0)
+
+
+def normalised_pulse(time, trace, start, window=450e-9, settle=1e-9):
+    """Deviation from the level just before start, over its largest deviation, so a falling pulse reads positive."""
+    time = np.asarray(time, dtype=float)
+    trace = np.asarray(trace, dtype=float)
+    if start - settle < time[0] or start + window > time[-1]:
+        raise MeasureError("pulse window lies outside the run")
+    base = np.interp(start - settle, time, trace)
+    inside = (time >= start) & (time <= start + window)
+    deviation = trace[inside] - base
+    peak = deviation[np.argmax(np.abs(deviation))]
+    if peak == 0:
+        raise MeasureError("no pulse after the start")
+    return time[inside] - start, deviation / peak

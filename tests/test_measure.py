@@ -232,3 +232,30 @@ def test_kept_words_stay_paired():
     assert len(words) == 3
     assert len(words.value) == len(words.code) == len(words.sampled) == 3
     assert list(words.value) == pytest.approx(samples[3:6])
+
+
+def test_two_pole_pulse_peaks_at_tau():
+    tau = 40e-9
+    time = np.linspace(0, 400e-9, 40001)
+    shape = measure.two_pole_pulse(time, tau)
+    assert time[np.argmax(shape)] == pytest.approx(tau, abs=0.02e-9)
+    assert shape.max() == pytest.approx(1.0)
+    assert measure.two_pole_pulse([390e-9], tau)[0] == pytest.approx(9.75 * np.exp(-8.75), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.two_pole_pulse(time, 0.0)
+
+
+def test_normalised_pulse_reads_either_sign_from_its_own_base():
+    tau = 40e-9
+    time = np.linspace(0, 1e-6, 100001)
+    shape = measure.two_pole_pulse(time - 300e-9, tau)
+    for sign in (1, -1):
+        trace = 1.15 + sign * 0.3 * shape
+        after, pulse = measure.normalised_pulse(time, trace, 300e-9)
+        assert pulse.max() == pytest.approx(1.0)
+        assert after[np.argmax(pulse)] == pytest.approx(tau, abs=0.02e-9)
+        assert np.interp(200e-9, after, pulse) == pytest.approx(5 * np.exp(-4), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.normalised_pulse(time, 1.15 + 0.3 * shape, 800e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.normalised_pulse(time, np.full_like(time, 1.15), 300e-9)
