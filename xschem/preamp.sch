@@ -26,7 +26,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l_MPD_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l_MPD_G sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 30 0 0 {name=l_MPD_D sig_type=std_logic lab=PD}
 C {lab_pin.sym} 820 0 0 0 {name=l_MPD_B sig_type=std_logic lab=VDD}
-T {diode for the 6.3 mA source} 840 40 0 0 0.2 0.2 {}
+T {diode for the 4.2 mA source} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=RPF L=2000 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l_RPF_P sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1200 30 0 0 {name=l_RPF_M sig_type=std_logic lab=PG}
@@ -98,19 +98,19 @@ C {lab_pin.sym} 20 570 0 0 {name=l_M1_D sig_type=std_logic lab=D1}
 C {lab_pin.sym} -20 600 0 0 {name=l_M1_G sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 630 0 0 {name=l_M1_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=l_M1_B sig_type=std_logic lab=VSS}
-T {input, 3.9 mA, wide for gm near 50 mS, its capacitance is small beside the detector} 40 640 0 0 0.2 0.2 {}
+T {input, 3.3 mA, wide for gm near 40 mS, its capacitance is small beside the detector} 40 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 600 0 0 {name=MNK W=340 L=0.5 nf=68 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 570 0 0 {name=l_MNK_D sig_type=std_logic lab=FOLD}
 C {lab_pin.sym} 380 600 0 0 {name=l_MNK_G sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 420 630 0 0 {name=l_MNK_S sig_type=std_logic lab=D1}
 C {lab_pin.sym} 420 600 0 0 {name=l_MNK_B sig_type=std_logic lab=VSS}
 T {input cascode, keeps D1 off the supply while FOLD follows VDD} 440 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP0 W=440 L=0.5 nf=44 mult=3 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 600 0 0 {name=MP0 W=440 L=0.5 nf=44 mult=2 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l_MP0_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l_MP0_G sig_type=std_logic lab=PG}
 C {lab_pin.sym} 820 630 0 0 {name=l_MP0_D sig_type=std_logic lab=FOLD}
 C {lab_pin.sym} 820 600 0 0 {name=l_MP0_B sig_type=std_logic lab=VDD}
-T {6.3 mA source, large overdrive for low noise} 840 640 0 0 0.2 0.2 {}
+T {4.2 mA source, large overdrive for low noise} 840 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 600 0 0 {name=MPC W=480 L=0.5 nf=96 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l_MPC_S sig_type=std_logic lab=FOLD}
 C {lab_pin.sym} 1180 600 0 0 {name=l_MPC_G sig_type=std_logic lab=PBC}
@@ -157,11 +157,11 @@ C {lab_pin.sym} 780 900 0 0 {name=l_MNO_G sig_type=std_logic lab=GN}
 C {lab_pin.sym} 820 930 0 0 {name=l_MNO_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 900 0 0 {name=l_MNO_B sig_type=std_logic lab=VSS}
 T {common-source pull-down, the only driven output device} 840 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC1 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=CC1 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 0 {name=l_CC1_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1200 930 0 0 {name=l_CC1_c1 sig_type=std_logic lab=GN}
 T {miller, sets two equal poles with CC2} 1240 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CC2 model=cap_mim_m3_1 W=64 L=64 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 900 0 0 {name=CC2 model=cap_mim_m3_1 W=58 L=58 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 870 0 0 {name=l_CC2_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1600 930 0 0 {name=l_CC2_c1 sig_type=std_logic lab=GN}
 T {miller, sets two equal poles with CC1} 1640 940 0 0 0.2 0.2 {}
