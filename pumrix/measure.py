@@ -283,3 +283,39 @@ def normalised_pulse(time, trace, start, window=450e-9, settle=1e-9):
     if peak == 0:
         raise MeasureError("no pulse after the start")
     return time[inside] - start, deviation / peak
+
+
+# noise sources inside one device, which its own total already holds
+DEVICE_SOURCES = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+
+
+def block_noise(totals, split=("xfront", "xgain")):
+    """Integrated output noise of each block, from the per-device totals of an ngspice noise2 plot.
+
+    A block is the top instance of a device's path (xbias), or its first two instances under
+    a top instance named in split (xfront.xpreamp, xgain.xs9). The blocks must add up, in
+    quadrature, to onoise_total.
+    """
+    if "onoise_total" not in totals:
+        raise MeasureError("no onoise_total in the noise plot")
+    blocks = {}
+    for name, value in totals.items():
+        if name.startswith("onoise_total_r."):
+            path = name[len("onoise_total_r."):]
+            if path.endswith("_thermal") or path.endswith("_1overf"):
+                continue
+        elif name.startswith("onoise_total."):
+            path = name[len("onoise_total."):]
+            if path.split(".")[-1] in DEVICE_SOURCES:
+                continue
+        else:
+            continue
+        instances = [part for part in path.split(".") if part.startswith("x")]
+        if not instances:
+            raise MeasureError(f"noise source {name} lies in no block")
+        key = ".".join(instances[:2] if instances[0] in split else instances[:1])
+        blocks[key] = blocks.get(key, 0.0) + value ** 2
+    total = totals["onoise_total"]
+    if not blocks or total <= 0 or abs(sum(blocks.values()) / total ** 2 - 1) > 0.02:
+        raise MeasureError("block noise does not add up to the total")
+    return {key: float(np.sqrt(value)) for key, value in blocks.items()}

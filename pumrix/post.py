@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from pumrix import measure
-from pumrix.waveform import WaveformError, need, read_figures, read_wrdata
+from pumrix.waveform import WaveformError, need, read_figures, read_raw_point, read_wrdata
 
 PKRATIO_FIRST = 300e-9
 PKRATIO_SPACING = 405e-9
@@ -142,8 +142,22 @@ def baseline(folder, vdd):
     print(f"shift_mv = {measure.spread(levels) * 1e3:.6g}")
 
 
+BLOCK_NAMES = {"xfront.xpreamp": "preamp", "xfront.xservo": "servo", "xgain.xs9": "gain9", "xgain.xs3": "gain3",
+               "xgain.xs1": "gain1", "xbias": "bias"}
+
+
+def enc_split(folder, vdd):
+    totals = read_raw_point(folder / "noise_split.raw")
+    blocks = measure.block_noise(totals)
+    unknown = sorted(set(blocks) - set(BLOCK_NAMES))
+    if unknown:
+        raise measure.MeasureError(f"noise from unnamed blocks: {', '.join(unknown)}")
+    for key, name in BLOCK_NAMES.items():
+        print(f"{name}_out9_v = {blocks.get(key, 0.0):.6g}")
+
+
 BENCHES = {"channel": channel, "inl": inl, "pkratio": pkratio, "aggressor": aggressor, "enc": enc,
-           "baseline": baseline}
+           "baseline": baseline, "enc_split": enc_split}
 
 
 def main(argv=None):

@@ -96,3 +96,33 @@ def need(figures, *names):
     if missing:
         raise WaveformError(f"missing figures: {', '.join(missing)}")
     return [figures[name] for name in names]
+
+
+def read_raw_point(path):
+    """Vectors of a one-point ngspice raw file written with filetype=ascii, such as an integrated noise plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveformError(f"missing raw file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        start = lines.index("Variables:")
+        stop = lines.index("Values:")
+    except ValueError:
+        raise WaveformError(f"no variable or value section in {path}") from None
+
+    names = []
+    for line in lines[start + 1:stop]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise WaveformError(f"bad variable line in {path}: {line!r}")
+        names.append(re.sub(r"^[vi]\((.*)\)$", r"\1", fields[1]).lower())
+
+    # the first value of the point carries its index in front
+    fields = " ".join(lines[stop + 1:]).split()
+    if len(fields) != len(names) + 1:
+        raise WaveformError(f"{path}: {len(fields) - 1} values for {len(names)} variables")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError as error:
+        raise WaveformError(f"{path}: {error}") from None
+    return dict(zip(names, values))

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from pumrix import measure
-from pumrix.waveform import Waveforms, WaveformError, read_figures, read_wrdata
+from pumrix.waveform import Waveforms, WaveformError, read_figures, read_raw_point, read_wrdata
 
 PERIOD = 25e-9
 VDD = 1.8
@@ -259,3 +259,48 @@ def test_normalised_pulse_reads_either_sign_from_its_own_base():
         measure.normalised_pulse(time, 1.15 + 0.3 * shape, 800e-9)
     with pytest.raises(measure.MeasureError):
         measure.normalised_pulse(time, np.full_like(time, 1.15), 300e-9)
+
+
+def noise_totals(total):
+    return {
+        "onoise_total": total,
+        "onoise_total.m.xfront.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt": 0.3,
+        "onoise_total.m.xfront.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt.id": 0.29,
+        "onoise_total.m.xfront.xpreamp.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf": 0.05,
+        "onoise_total_r.xfront.xservo.xrdeg.x0.rbody": 0.4,
+        "onoise_total_r.xfront.xservo.xrdeg.x0.rbody_thermal": 0.4,
+        "onoise_total.m.xgain.xs9.xm3_9.msky130_fd_pr__nfet_01v8_lvt": 1.2,
+        "onoise_total.m.xbias.xmn1.msky130_fd_pr__nfet_01v8": 0.1,
+        "inoise_total": 5.0,
+    }
+
+
+def test_block_noise_groups_device_totals_only():
+    blocks = measure.block_noise(noise_totals(np.sqrt(1.7)))
+    assert blocks == pytest.approx({"xfront.xpreamp": 0.3, "xfront.xservo": 0.4, "xgain.xs9": 1.2, "xbias": 0.1})
+
+
+def test_block_noise_refuses_totals_that_do_not_add_up():
+    with pytest.raises(measure.MeasureError):
+        measure.block_noise(noise_totals(2 * np.sqrt(1.7)))
+    missing = noise_totals(1.0)
+    del missing["onoise_total"]
+    with pytest.raises(measure.MeasureError):
+        measure.block_noise(missing)
+
+
+def test_read_raw_point(tmp_path):
+    raw = tmp_path / "noise.raw"
+    header = "Title: t\nPlotname: Integrated Noise\nNo. Variables: 3\nNo. Points: 1\nVariables:\n"
+    variables = "\t0\tv(onoise_total)\tvoltage\n\t1\ti(inoise_total)\tcurrent\n\t2\tv(onoise_total.m.xa.xm1)\tvoltage\n"
+    raw.write_text(header + variables + "Values:\n 0\t1.5e-03\n\t2.0e-15\n\t1.5e-03\n")
+    values = read_raw_point(raw)
+    assert values == {"onoise_total": 1.5e-3, "inoise_total": 2e-15, "onoise_total.m.xa.xm1": 1.5e-3}
+    raw.write_text(header + variables + "Values:\n 0\t1.5e-03\n\t2.0e-15\n")
+    with pytest.raises(WaveformError):
+        read_raw_point(raw)
+    raw.write_text(header + variables + "Values:\n 0\t1.5e-03\n\tnoise\n\t1\n")
+    with pytest.raises(WaveformError):
+        read_raw_point(raw)
+    with pytest.raises(WaveformError):
+        read_raw_point(tmp_path / "absent.raw")
