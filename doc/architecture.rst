@@ -40,11 +40,11 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
      - 1.5 mA
    * - preamp
-     - common-source NMOS input at I_D/gm of at least 0.15 V, folded cascode, common-source push-pull output with a source-coupled bias loop, Rf about 21 kohm with Cf
+     - common-source low-threshold NMOS input of 3.3 mA under an NMOS cascode, folded into a wide PMOS cascode and a 4:1 NMOS mirror that gives the inversion, class-A output (0.8 mA PMOS source on a gate filtered to VDD, NMOS common-source pull-down carrying the Miller capacitors), Rf 22.2 kohm with Cf 3.75 pF, Miller capacitors set for two equal closed-loop poles of Rf Cf / 2
      - VDD VSS IN PRE IB
-     - 5 mA
+     - 4.7 mA
    * - servo
-     - integrator OTA on a low-passed PRE against V_BL, degenerated low-threshold PMOS source into IN with its gate bypassed to VDD
+     - integrator OTA on a low-passed PRE against V_BL with a 68 pF integrating capacitor, degenerated low-threshold PMOS source into IN with its gate bypassed to VDD
      - VDD VSS PRE IN V_BL IB
      - 0.1 mA
    * - gain_core

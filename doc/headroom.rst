@@ -6,6 +6,8 @@ Each block's shortest bench, or an operating point of its bench deck, was run on
 Front end
 ---------
 
+The preamp and servo figures are from the operating point of a scratch copy of the enc bench's front end and gain core at ss_cold, on the schematic after the preamp's linearity changes.
+
 .. list-table::
    :header-rows: 1
 
@@ -16,26 +18,26 @@ Front end
      - 0.42 V
      -
    * - preamp input cascode MNK
-     - 0.64 V
+     - 0.53 V
      -
    * - preamp fold source MP0
-     - 0.19 V
+     - 0.29 V
      -
    * - preamp fold cascode MPC
-     - 0.22 V
+     - 0.43 V
      -
    * - preamp cascode diode MPK
      - 0.15 V
      -
-   * - preamp mirror MNY, bias MPT
-     - 0.57 V, 0.59 V
+   * - preamp mirror MNZ, MNY, top source MPT
+     - 0.53 V, 0.72 V, 0.62 V
      -
    * - preamp output MNO at the baseline
-     - 0.20 V
+     - 0.21 V
      -
    * - preamp output source MPO
-     - 1.16 V at the baseline
-     - about 0.36 V with PRE 0.8 V above the baseline
+     - 1.20 V at the baseline
+     - about 0.4 V with PRE 0.8 V above the baseline
    * - servo pair MA, MB
      - 0.56 V
      -
@@ -43,14 +45,14 @@ Front end
      - 0.17 V
      -
    * - servo cascode MCB
-     - 0.21 V
+     - 0.25 V
      -
    * - servo mirror MMA, MMB
-     - 0.11 V
+     - 0.10 V
      -
    * - servo source MPS
      - 0.74 V
-     - 0.42 V across its degeneration at 10 uA of leakage
+     -
 
 Gain core
 ---------

@@ -150,7 +150,7 @@ C {lab_pin.sym} 420 870 0 0 {name=l_MPO_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 900 0 0 {name=l_MPO_G sig_type=std_logic lab=PG}
 C {lab_pin.sym} 420 930 0 0 {name=l_MPO_D sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 420 900 0 0 {name=l_MPO_B sig_type=std_logic lab=VDD}
-T {1.1 mA class-A pull-up, gate on PG so that it follows VDD, 1 um long so that its output conductance injects little of the supply into PRE} 440 940 0 0 0.2 0.2 {}
+T {0.8 mA class-A pull-up, gate on PG so that it follows VDD, 1 um long so that its output conductance injects little of the supply into PRE} 440 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MNO W=40 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l_MNO_D sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 780 900 0 0 {name=l_MNO_G sig_type=std_logic lab=GN}

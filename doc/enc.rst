@@ -1,0 +1,84 @@
+ENC at range 9
+==============
+
+ENC is an estimate from .noise, weighted by the shaping that the channel itself applies. The enc
+bench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain
+core, the 50 pF detector and 1 uA of leakage, adds the output buffer's noise through a flipped 0.5 pF
+hold capacitor and the sampled kT/C of that capacitor in quadrature, and divides by the OUT9 peak
+gain from a transient with a 0.1 pC charge. The servo's loop is the only high-pass, so its noise below
+its crossover counts in full. The enc_split bench repeats the OUT9 noise run with a total for every
+device and sums them by block. No transient noise is simulated, and every figure below is an estimate
+from .noise on the schematic.
+
+Each block's share is given as its rms noise at OUT9 and as the charge that would give that voltage at
+the peak. The shares add in quadrature to the ENC.
+
+.. list-table:: ENC estimate and block shares (schematic, enc and enc_split benches)
+   :header-rows: 1
+
+   * - Block
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - OUT9 peak gain
+     - 1.656 V/pC
+     - 1.498 V/pC
+     - 1.512 V/pC
+     - 1.808 V/pC
+   * - preamp
+     - 0.524 mV, 1977 e
+     - 0.517 mV, 2153 e
+     - 0.453 mV, 1872 e
+     - 0.551 mV, 1903 e
+   * - servo
+     - 0.403 mV, 1520 e
+     - 0.415 mV, 1731 e
+     - 0.376 mV, 1551 e
+     - 0.404 mV, 1396 e
+   * - gain-9 stage
+     - 0.622 mV, 2344 e
+     - 0.632 mV, 2632 e
+     - 0.543 mV, 2243 e
+     - 0.648 mV, 2238 e
+   * - gain-3 and gain-1 stages
+     - 0.029 mV, 108 e
+     - 0.029 mV, 120 e
+     - 0.023 mV, 94 e
+     - 0.031 mV, 108 e
+   * - bias
+     - 0.124 mV, 467 e
+     - 0.126 mV, 525 e
+     - 0.111 mV, 458 e
+     - 0.127 mV, 439 e
+   * - output buffer
+     - 0.435 mV, 1638 e
+     - 0.449 mV, 1872 e
+     - 0.387 mV, 1600 e
+     - 0.445 mV, 1535 e
+   * - hold capacitor kT/C
+     - 0.091 mV, 343 e
+     - 0.099 mV, 414 e
+     - 0.087 mV, 359 e
+     - 0.087 mV, 300 e
+   * - ENC (estimate)
+     - 3840 e
+     - 4304 e
+     - 3722 e
+     - 3637 e
+
+The specification allows 4000 e at every corner (stretch 3000 e). ss_hot misses by 7.6%.
+
+Within the preamp at tt, the input device gives 0.30 mV, Rf 0.28 mV (its thermal current, fixed by
+the 22.2 kohm that the conversion gain needs), the 4.2 mA fold source 0.19 mV, and the output source,
+pull-down and mirror about 0.13 mV each. Within the servo, the 13 kohm degeneration of its PMOS source
+gives 0.26 mV and the source itself 0.17 mV, both as current noise into IN at every frequency. The
+rest of the servo, about 0.26 mV, is the amplifier's noise below the loop's crossover, where the servo
+forces PRE to follow it. Doubling the integrating capacitor to 68 pF halved that crossover and took the
+servo from 0.50 to 0.40 mV at tt (scratch .noise, schematic).
+
+At ss_hot the gain-9 stage and the output buffer alone take 10.4 of the 16.0 million e^2 that 4000 e
+allows. The preamp, servo, bias and hold capacitor take 8.1 million, of which Rf and the servo's
+degeneration, both set by DC conditions, are about 2.6 million. The row needs the gain-9 stage or the
+buffer to become quieter, or the servo's degeneration to take more of the headroom above IN than its
+present 0.45 V.
