@@ -140,7 +140,39 @@ All figures below are from the schematic, preamp_lin bench at each corner.
 The gain-1 stage now holds most of the front end's compression, 1.4 to 2.1% at 4 pC, with OUT1
 about 0.74 V below its 1.16 V baseline at tt. The whole-channel result is in the inl bench.
 
-INL_RESULTS
+The inl bench runs the whole channel forced to range 1 with charges from 0.08 to 4 pC at one
+sampling phase (schematic, every corner). Its figures, with the gain of each point, are below.
+
+.. list-table:: range-1 INL, inl bench (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - INL
+     - first preamp
+     - V/pC at 0.08, 0.5, 1.2, 2, 3 and 4 pC
+   * - tt
+     - 0.87%
+     - 2.57%
+     - 0.184, 0.186, 0.187, 0.186, 0.184, 0.180
+   * - ss_hot
+     - 5.36%
+     - 18.5%
+     - 0.170, 0.168, 0.168, 0.167, 0.165, 0.146
+   * - ss_cold
+     - 4.36%
+     - 5.58%
+     - 0.170, 0.168, 0.167, 0.166, 0.164, 0.148
+   * - ff_cold
+     - 0.37%
+     - 0.44%
+     - 0.209, 0.208, 0.206, 0.205, 0.204, 0.203
+
+The row allows 0.3% and is still missed. At tt and ff_cold the gain falls by 3 to 4% from 1.2 to 4 pC,
+of which the preamp gives almost none and the gain-1 stage 1.6%, so the track-and-hold and the output
+buffer give the rest, together with the 2 to 3 ns later peak of a 4 pC pulse at a fixed sampling
+phase. At ss_hot and ss_cold the 4 pC point reads 12% and 10% below the 3 pC gain, while OUT1 itself
+is only 1.4% below four times its 1 pC peak there, so the range-1 sample is clipped between OUT1 and
+the ADC.
 
 Pulse tail
 ----------
