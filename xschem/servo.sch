@@ -176,9 +176,9 @@ C {lab_pin.sym} 2000 870 0 0 {name=l_RDEG_P sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RDEG_M sig_type=std_logic lab=SDEG}
 C {lab_pin.sym} 1980 900 0 0 {name=l_RDEG_B sig_type=std_logic lab=VSS}
 T {13 kohm, 0.45 V at 30 uA at ss_hot} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 900 0 0 {name=MPS W=40 L=1 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 900 0 0 {name=MPS W=10 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 930 0 0 {name=l_MPS_D sig_type=std_logic lab=IN}
 C {lab_pin.sym} 2380 900 0 0 {name=l_MPS_G sig_type=std_logic lab=GS}
 C {lab_pin.sym} 2420 870 0 0 {name=l_MPS_S sig_type=std_logic lab=SDEG}
 C {lab_pin.sym} 2420 900 0 0 {name=l_MPS_B sig_type=std_logic lab=SDEG}
-T {servo source, low threshold, own well against body effect} 2440 940 0 0 0.2 0.2 {}
+T {servo source, low threshold, own well against body effect, narrow so that GS stays below the mirror cascode at ff and 85 C} 2440 940 0 0 0.2 0.2 {}
