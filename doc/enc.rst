@@ -27,15 +27,15 @@ the peak. The shares add in quadrature to the ENC.
      - 1.512 V/pC
      - 1.808 V/pC
    * - preamp
-     - 0.524 mV, 1977 e
-     - 0.517 mV, 2153 e
-     - 0.453 mV, 1872 e
-     - 0.551 mV, 1903 e
+     - 0.525 mV, 1978 e
+     - 0.517 mV, 2154 e
+     - 0.454 mV, 1874 e
+     - 0.552 mV, 1904 e
    * - servo
-     - 0.403 mV, 1520 e
-     - 0.415 mV, 1731 e
-     - 0.376 mV, 1551 e
-     - 0.404 mV, 1396 e
+     - 0.387 mV, 1459 e
+     - 0.399 mV, 1663 e
+     - 0.365 mV, 1507 e
+     - 0.385 mV, 1328 e
    * - gain-9 stage
      - 0.622 mV, 2344 e
      - 0.632 mV, 2632 e
@@ -47,10 +47,10 @@ the peak. The shares add in quadrature to the ENC.
      - 0.023 mV, 94 e
      - 0.031 mV, 108 e
    * - bias
-     - 0.124 mV, 467 e
-     - 0.126 mV, 525 e
-     - 0.111 mV, 458 e
-     - 0.127 mV, 439 e
+     - 0.123 mV, 465 e
+     - 0.125 mV, 522 e
+     - 0.110 mV, 456 e
+     - 0.126 mV, 436 e
    * - output buffer
      - 0.435 mV, 1638 e
      - 0.449 mV, 1872 e
@@ -62,23 +62,23 @@ the peak. The shares add in quadrature to the ENC.
      - 0.087 mV, 359 e
      - 0.087 mV, 300 e
    * - ENC (estimate)
-     - 3840 e
-     - 4304 e
-     - 3722 e
-     - 3637 e
+     - 3817 e
+     - 4277 e
+     - 3704 e
+     - 3612 e
 
-The specification allows 4000 e at every corner (stretch 3000 e). ss_hot misses by 7.6%.
+The specification allows 4000 e at every corner (stretch 3000 e). ss_hot misses by 6.9%.
 
 Within the preamp at tt, the input device gives 0.30 mV, Rf 0.28 mV (its thermal current, fixed by
 the 22.2 kohm that the conversion gain needs), the 4.2 mA fold source 0.19 mV, and the output source,
 pull-down and mirror about 0.13 mV each. Within the servo, the 13 kohm degeneration of its PMOS source
-gives 0.26 mV and the source itself 0.17 mV, both as current noise into IN at every frequency. The
-rest of the servo, about 0.26 mV, is the amplifier's noise below the loop's crossover, where the servo
-forces PRE to follow it. Doubling the integrating capacitor to 68 pF halved that crossover and took the
-servo from 0.50 to 0.40 mV at tt (scratch .noise, schematic).
+gives 0.22 mV and the source itself 0.21 mV, both as current noise into IN at every frequency, and
+most of the rest is the amplifier's noise below the loop's crossover, where the servo forces PRE to
+follow it. Doubling the integrating capacitor to 68 pF halved that crossover and took the servo from
+0.50 to 0.40 mV at tt (scratch .noise, schematic), and the narrower servo source took it to 0.39 mV.
 
 At ss_hot the gain-9 stage and the output buffer alone take 10.4 of the 16.0 million e^2 that 4000 e
-allows. The preamp, servo, bias and hold capacitor take 8.1 million, of which Rf and the servo's
-degeneration, both set by DC conditions, are about 2.6 million. The row needs the gain-9 stage or the
+allows. The preamp, servo, bias and hold capacitor take 7.9 million, of which Rf and the servo's
+degeneration, both set by DC conditions, are about 2.4 million. The row needs the gain-9 stage or the
 buffer to become quieter, or the servo's degeneration to take more of the headroom above IN than its
 present 0.45 V.

@@ -51,8 +51,10 @@ The preamp and servo figures are from the operating point of a scratch copy of t
      - 0.10 V
      -
    * - servo source MPS
-     - 0.74 V
+     - 0.65 V
      -
+
+At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror cascodes MQA and MQB keep only 0.03 and 0.06 V, below the 0.1 V rule, and this is not yet mended. All preamp devices keep at least 0.15 V there.
 
 Gain core
 ---------

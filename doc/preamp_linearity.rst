@@ -64,7 +64,7 @@ All figures below are from the schematic, preamp_lin bench at each corner.
    * - tt
      - 0.1951 V
      - 0.7810 V
-     - +0.06%
+     - +0.07%
      - 0.1868 V
      - 0.7350 V
      - -1.62%
@@ -141,7 +141,9 @@ The gain-1 stage now holds most of the front end's compression, 1.4 to 2.1% at 4
 about 0.74 V below its 1.16 V baseline at tt. The whole-channel result is in the inl bench.
 
 The inl bench runs the whole channel forced to range 1 with charges from 0.08 to 4 pC at one
-sampling phase (schematic, every corner). Its figures, with the gain of each point, are below.
+sampling phase (schematic, every corner). Its figures, with the gain of each point, are below. They
+were run before the servo source was narrowed (Servo amplifier output at the fast hot crossing), which
+moves the preamp_lin figures by less than 0.01%.
 
 .. list-table:: range-1 INL, inl bench (schematic)
    :header-rows: 1
@@ -183,8 +185,8 @@ one, and PRE decayed with about 68 ns at tt and 91 ns at ss_hot (Preamp closed-l
 the Miller capacitors for equal poles at tt, PRE follows two poles of Rf Cf / 2 at every corner. The
 slow part that remains follows Rf Cf itself, which the untrimmed res_high_po and MIM move from 64 ns
 at ff_cold to 106 ns at ss_hot, so the pulse can hold two 40 ns poles only at tt. The loop damping
-tracks those corners closely, leaving PRE 0.5 to 0.6% of its peak above two equal poles at 300 ns at
-the slow corners and 0.5% below at ff_cold.
+tracks those corners closely, leaving PRE 0.6% of its peak above two equal poles at 300 ns at the
+slow corners and 0.45% below at ff_cold.
 
 .. list-table:: tail left after the charge, in % of the peak (schematic, preamp_lin bench)
    :header-rows: 1
@@ -197,27 +199,27 @@ the slow corners and 0.5% below at ff_cold.
      - OUT9 at 390 ns, first preamp
    * - tt
      - 83.3 ns
-     - 1.52
+     - 1.53
      - 1.45
-     - 0.29
+     - 0.30
      - 0.83
    * - ss_hot
      - 106.0 ns
      - 6.00
      - 5.35
-     - 2.57
+     - 2.58
      - 3.25
    * - ss_cold
      - 101.4 ns
      - 4.97
      - 4.33
-     - 1.96
+     - 1.97
      - 2.69
    * - ff_cold
      - 64.3 ns
-     - -0.24
+     - -0.23
      - 0.22
-     - -0.14
+     - -0.13
      - -0.02
 
 Two equal 40 ns poles leave 0.2% at 390 ns. The servo, the bias lines and the gain core add no slow
