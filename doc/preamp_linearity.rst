@@ -180,9 +180,10 @@ Pulse tail
 ----------
 
 The first preamp's Miller capacitors had been set for the peak time and gain, not for equal poles.
-Its loop was faster than equal poles need, so the closed loop had a slow pole near 70 ns and a fast
-one, and PRE decayed with about 68 ns at tt and 91 ns at ss_hot (Preamp closed-loop poles split). With
-the Miller capacitors for equal poles at tt, PRE follows two poles of Rf Cf / 2 at every corner. The
+Its loop was faster than equal poles need, so the closed loop had a slow pole and a fast one, and PRE
+kept 2.37% of its peak at 300 ns at tt and 6.67% at ss_hot. The faster mirror and fold split the poles
+further, to a slow one near 70 ns (Preamp closed-loop poles split). With the Miller capacitors for
+equal poles at tt, PRE follows two poles of Rf Cf / 2 at every corner. The
 slow part that remains follows Rf Cf itself, which the untrimmed res_high_po and MIM move from 64 ns
 at ff_cold to 106 ns at ss_hot, so the pulse can hold two 40 ns poles only at tt. The loop damping
 tracks those corners closely, leaving PRE 0.6% of its peak above two equal poles at 300 ns at the
