@@ -45,7 +45,7 @@ The preamp_lin bench (benches/preamp_lin.sp) drives the front end, the bias cell
 with 1 ns charges of 0.3, 1 and 4 pC through the 50 pF detector and prints the deviation of the
 4 pC PRE peak from four times the 1 pC peak. Its row, preamp_linearity, allows +-0.9%, which is half
 of the 0.3% INL budget, because a quadratic compression over the inl bench's charges gives an INL of
-one sixth of this deviation. It takes 12 to 17 s of CPU a run.
+one sixth of this deviation. It takes 12 to 20 s of CPU a run.
 
 All figures below are from the schematic, preamp_lin bench at each corner.
 
