@@ -75,7 +75,27 @@ Gain core
      - the same
      - the same
 
-The series current limit of each second stage works in triode by design. At the crossing of ff, 85 C and 1.71 V, the gain-9 pair has only about 0.06 V, which is listed in signoff/pending.
+The series current limit of each second stage works in triode by design, and the clamp follower is off above its knee.
+
+The same operating point was taken at the sign-off corners and at the three crossing corners of tools/crossings.toml (schematic, with the estimated wire loads). At tt, ss_hot and ff_cold every device above stays at 0.1 V or more, and so do the bias mirrors, the limit replica and the knee replica at all seven corners. Two crossings fall short, and pkratio misses its row at one of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Below 0.1 V
+     - Rows that miss (pkratio, gain_loop)
+   * - ff_hot_low (ff, 1.71 V, 85 C, R and C low)
+     - gain-9 input pair, 0.061 and 0.057 V
+     - pk_spread 2.12% (gain-9 DC loop gain 26.5 dB, phase margin 73.5 deg)
+   * - ss_hot_rc_low (ss, 1.71 V, 85 C, R and C low)
+     - gain-3 and gain-1 tails, 0.058 V each
+     - none (pk_spread 0.19%, phase margin 70.8 deg)
+   * - ff_cold_rc_high (ff, 1.89 V, 0 C, R and C high)
+     - none
+     - none (pk_spread 0.70%, phase margin 74.6 deg)
+
+The attempts to give the gain-9 pair its margin are in the failure note on the gain-9 pair; none kept the three loops together, so the stages are unchanged.
 
 Back end
 --------
