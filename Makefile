@@ -4,7 +4,10 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/pumrix.toml
 NETLIST := build/netlist
+LAYOUT := build/layout
 ANALOG_CELLS := bias preamp servo gain_core comparator track_hold out_buffer clock_gen
+# the stages once more on their own, for the loop-gain bench, which breaks each loop inside a stage
+STAGE_CELLS := gain_stage9 gain_stage3 gain_stage1
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
@@ -16,7 +19,7 @@ VDD ?=
 T ?=
 Q ?= 0.5p
 
-.PHONY: all setup netlists test logic channel enc aggressor inl model signoff flow clean
+.PHONY: all setup netlists layout layout-plot test logic channel enc aggressor inl model signoff flow clean
 all: netlists
 
 setup: $(VENV)/ready
@@ -27,7 +30,24 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --quiet -r requirements.txt
 	touch $@
 
-netlists: $(ANALOG_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/range_select.spice
+# the channel benches simulate the drawn gain core, so its GDS is built with the netlists
+netlists: $(ANALOG_CELLS:%=$(NETLIST)/%.spice) $(STAGE_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/range_select.spice \
+          $(LAYOUT)/gain_core.gds
+
+# gain core layout, drawn by magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: $(LAYOUT)/gain_core.gds
+
+$(LAYOUT)/gain_core.gds: layout/gain_core.tcl
+	@mkdir -p $(LAYOUT) $(XSCHEM_HOME)
+	rm -f $@
+	HOME=$(XSCHEM_HOME) magic -dnull -noconsole -rcfile $(MAGICRC) layout/gain_core.tcl > $(LAYOUT)/gain_core.log 2>&1
+	@test -s $@ || { echo "magic wrote no $@ (see $(LAYOUT)/gain_core.log)"; exit 1; }
+
+layout-plot: $(LAYOUT)/gain_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< doc/gain_core_layout.png
 
 # range selection, synthesised to the kit's cells and netlisted with their transistors
 SYNTH := build/synth

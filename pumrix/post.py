@@ -109,13 +109,17 @@ def inl(folder, vdd):
     print(f"inl_pct = {measure.inl_pct(charges, peaks):.6g}")
 
 
-def pkratio(folder, vdd):
-    waves = read_wrdata(folder / "pkratio.dat")
+def pkratio(folder, vdd, name="pkratio.dat"):
+    waves = read_wrdata(folder / name)
     period = 25e-9
     grid = np.arange(period, waves.scale[-1], period)
     traces = {name: waves.at(f"v({name})", grid) for name in ("out9", "out3", "out1")}
     starts = [PKRATIO_FIRST + index * PKRATIO_SPACING for index in range(PKRATIO_PULSES)]
     print(f"spread_pct = {measure.pk_spread_pct(grid, traces, starts, period):.6g}")
+
+
+def core_shape(folder, vdd):
+    pkratio(folder, vdd, "core_shape.dat")
 
 
 def aggressor(folder, vdd):
@@ -142,8 +146,8 @@ def baseline(folder, vdd):
     print(f"shift_mv = {measure.spread(levels) * 1e3:.6g}")
 
 
-BENCHES = {"channel": channel, "inl": inl, "pkratio": pkratio, "aggressor": aggressor, "enc": enc,
-           "baseline": baseline}
+BENCHES = {"channel": channel, "inl": inl, "pkratio": pkratio, "core_shape": core_shape,
+           "aggressor": aggressor, "enc": enc, "baseline": baseline}
 
 
 def main(argv=None):

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from pumrix import post
@@ -62,3 +63,38 @@ def test_aggressor_from_waveforms(monkeypatch, tmp_path, capsys):
     assert post.main(["aggressor"]) == 0
     error = float(capsys.readouterr().out.split("error_e = ")[1])
     assert error == pytest.approx(0.002 / (9 * 0.18) * 6.241509e6, rel=1e-3)
+
+
+def shaped_pulses(delays):
+    time = np.arange(0, 2350e-9, 0.25e-9)
+    columns = {"time": time}
+    for name, delay in delays.items():
+        trace = np.full_like(time, 1.15)
+        for index in range(post.PKRATIO_PULSES):
+            start = post.PKRATIO_FIRST + index * post.PKRATIO_SPACING + delay
+            since = np.clip(time - start, 0, None) / 40e-9
+            trace -= 0.3 * since * np.exp(1 - since)
+        columns[f"v({name})"] = trace
+    return columns
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    rows = zip(*(columns[name] for name in names))
+    path.write_text("\n".join([" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]) + "\n")
+
+
+def test_core_shape_reads_its_own_waves(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_columns(tmp_path / "core_shape.dat", shaped_pulses({"out9": 0, "out3": 0, "out1": 0}))
+    assert post.main(["core_shape"]) == 0
+    assert float(capsys.readouterr().out.split("spread_pct = ")[1]) == pytest.approx(0, abs=1e-6)
+
+    write_columns(tmp_path / "core_shape.dat", shaped_pulses({"out9": 0, "out3": 1e-9, "out1": 0}))
+    assert post.main(["core_shape"]) == 0
+    late = float(capsys.readouterr().out.split("spread_pct = ")[1])
+    assert 1 < late < 20
+
+    (tmp_path / "core_shape.dat").write_text("time v(out9)\n0 1.15\n")
+    assert post.main(["core_shape"]) == 1

@@ -382,7 +382,7 @@ mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l129 sig_type=std_logic lab=IN8}
 C {lab_pin.sym} 0 830 0 0 {name=l130 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l132 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=DRIVE}
 T {part unit for the 4/11 feedback factor} 320 840 0 0 0.2 0.2 {}
@@ -483,7 +483,7 @@ mult=1}
 C {lab_pin.sym} 780 970 0 0 {name=l167 sig_type=std_logic lab=RG11}
 C {lab_pin.sym} 780 1030 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 1000 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=CQ_1 model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=CQ_1 model=cap_mim_m3_1 W=4.55 L=4.55 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 0 {name=l170 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1040 1030 0 0 {name=l171 sig_type=std_logic lab=VSS}
 T {padding sized with the pair capacitance included} 1100 1040 0 0 0.2 0.2 {}
@@ -556,27 +556,3 @@ C {lab_pin.sym} 520 1230 0 0 {name=l195 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1200 0 0 {name=CF3_1 model=cap_mim_m3_1 W=21.8 L=21.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 1170 0 0 {name=l196 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 1230 0 0 {name=l197 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 1200 0 0 {name=Cw_LOAD
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1040 1170 0 0 {name=l198 sig_type=std_logic lab=LOAD}
-C {lab_pin.sym} 1040 1230 0 0 {name=l199 sig_type=std_logic lab=VSS}
-T {wire estimate} 1100 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1300 1200 0 0 {name=Cw_OUT
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1300 1170 0 0 {name=l200 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1300 1230 0 0 {name=l201 sig_type=std_logic lab=VSS}
-T {wire estimate} 1360 1240 0 0 0.2 0.2 {}
-C {capa.sym} 1560 1200 0 0 {name=Cw_SUM
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1560 1170 0 0 {name=l202 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1560 1230 0 0 {name=l203 sig_type=std_logic lab=VSS}
-T {wire estimate} 1620 1240 0 0 0.2 0.2 {}

@@ -332,7 +332,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP0_3 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 780 570 0 0 {name=l110 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 780 630 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {summing node padding unit} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CQ_3 model=cap_mim_m3_1 W=5.8 L=5.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CQ_3 model=cap_mim_m3_1 W=4.0 L=4.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l112 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1040 630 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {padding sized with the pair capacitance included} 1100 640 0 0 0.2 0.2 {}
@@ -406,27 +406,8 @@ C {lab_pin.sym} 520 830 0 0 {name=l137 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=CF3_3 model=cap_mim_m3_1 W=21.8 L=21.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 770 0 0 {name=l138 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 830 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {capa.sym} 1040 800 0 0 {name=Cw_LOAD
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1040 770 0 0 {name=l140 sig_type=std_logic lab=LOAD}
-C {lab_pin.sym} 1040 830 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {wire estimate} 1100 840 0 0 0.2 0.2 {}
-C {capa.sym} 1300 800 0 0 {name=Cw_OUT
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1300 770 0 0 {name=l142 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1300 830 0 0 {name=l143 sig_type=std_logic lab=VSS}
-T {wire estimate} 1360 840 0 0 0.2 0.2 {}
-C {capa.sym} 1560 800 0 0 {name=Cw_SUM
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1560 770 0 0 {name=l144 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1560 830 0 0 {name=l145 sig_type=std_logic lab=VSS}
-T {wire estimate} 1620 840 0 0 0.2 0.2 {}
+
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 800 0 0 {name=CCX_3 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 770 0 0 {name=l140 sig_type=std_logic lab=COMP}
+C {lab_pin.sym} 1040 830 0 0 {name=l141 sig_type=std_logic lab=DRIVE}
+T {part unit, trimmed on the extracted core so gain 3 keeps the delay of gains 9 and 1} 1100 840 0 0 0.2 0.2 {}

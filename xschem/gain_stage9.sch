@@ -320,7 +320,7 @@ C {lab_pin.sym} 260 630 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CP4_9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l106 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 520 630 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP5_9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP5_9 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 0 {name=l108 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 780 630 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MK0_9
@@ -393,27 +393,3 @@ C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 800 0 0 {name=CF3_9 model=cap_mim_m3_1 W=21.8 L=21.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 770 0 0 {name=l134 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 520 830 0 0 {name=l135 sig_type=std_logic lab=VSS}
-C {capa.sym} 780 800 0 0 {name=Cw_LOAD
-m=1
-value=50f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 780 770 0 0 {name=l136 sig_type=std_logic lab=LOAD}
-C {lab_pin.sym} 780 830 0 0 {name=l137 sig_type=std_logic lab=VSS}
-T {wire estimate} 840 840 0 0 0.2 0.2 {}
-C {capa.sym} 1040 800 0 0 {name=Cw_OUT
-m=1
-value=100f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1040 770 0 0 {name=l138 sig_type=std_logic lab=OUT}
-C {lab_pin.sym} 1040 830 0 0 {name=l139 sig_type=std_logic lab=VSS}
-T {wire estimate} 1100 840 0 0 0.2 0.2 {}
-C {capa.sym} 1300 800 0 0 {name=Cw_SUM
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1300 770 0 0 {name=l140 sig_type=std_logic lab=SUM}
-C {lab_pin.sym} 1300 830 0 0 {name=l141 sig_type=std_logic lab=VSS}
-T {wire estimate} 1360 840 0 0 0.2 0.2 {}
