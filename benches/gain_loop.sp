@@ -13,13 +13,8 @@ cdetector in detector_bias 50p
 ileak in detector_bias 1u
 xfront vdd vss in pre v_bl ib_pre ib_srv front_end
 
-* the whole core, closed, brings its stage cells into the deck
-xcore vdd vss pre_core core9 core3 core_out9 core_out3 core_out1 v_x9 v_x3 v_x1 ib_core9 ib_core3 ib_core1 gain_core
-epre_core pre_core_source 0 v_bl 0 1
-rpre_core pre_core_source pre_core 20
+* bias for the knee copy
 ib_core9 vdd ib_core9 10u
-ib_core3 vdd ib_core3 10u
-ib_core1 vdd ib_core1 10u
 
 * linear stages on the front end, probe from drive to load
 * gain 1 takes its pair reference from V_X3, as inside gain_core

@@ -95,7 +95,7 @@ The same operating point was taken at the sign-off corners and at the three cros
      - none
      - none (pk_spread 0.70%, phase margin 74.6 deg)
 
-The attempts to give the gain-9 pair its margin are in the failure note on the gain-9 pair; none kept the three loops together, so the stages are unchanged.
+The attempts to give the gain-9 pair its margin are in the design failure note "Gain-9 input pair near triode when fast and hot"; none kept the three loops together, so the stages are unchanged.
 
 Back end
 --------

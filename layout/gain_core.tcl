@@ -1,7 +1,4 @@
-# gain_core layout for magic -dnull -noconsole with the sky130A rcfile, run from the project root
-# Devices come from the kit's generators. Every terminal gets a metal2 (or metal4, on a MIM top
-# plate) stub running right to its own metal3 track in the bus beside its column, and nets that
-# leave a column or are ports meet on metal4 trunks above all columns.
+# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gain_core.tcl
 
 set out build/layout
 file mkdir $out
