@@ -153,11 +153,17 @@ proc resistor {type l nets x y mode} {
     place [device res_high_po_$type l $l guard 1 viagl 100 viagr 100] 90 $x $y
     lassign $nets a b
     if {$mode eq "array"} {
+        global lane_nets lane_ends
         set step [expr {$w > 2 ? 1.0 : 0.3}]
-        via 1 [expr {$x - $head}] [expr {$y + $step}]
-        stub $a [expr {$x - $head}] [expr {$y + $step}]
-        via 1 [expr {$x + $head}] [expr {$y - $step}]
-        stub $b [expr {$x + $head}] [expr {$y - $step}]
+        foreach net [list $a $b] hx [list [expr {$x - $head}] [expr {$x + $head}]] \
+                hy [list [expr {$y + $step}] [expr {$y - $step}]] {
+            via 1 $hx $hy
+            if {[lsearch $lane_nets $net] >= 0} {
+                lappend lane_ends($net) $hx $hy
+            } else {
+                stub $net $hx $hy
+            }
+        }
     } else {
         set out [expr {$w / 2.0 + 1.15}]
         foreach net [list $a $b] side {-1 1} {
@@ -181,9 +187,17 @@ proc resistor_row {type l nets} {
     resistor $type $l $nets [expr {$left + $l / 2.0 + 2.9}] $y row
 }
 
-# units on a shared ring strap, dummies at both ends, the ring tied at both ends
+# units on a shared ring strap, dummies at both ends, the ring tied at both ends; the nodes
+# between two units of a chain stay inside the array on metal3 lanes over the resistor bodies
 proc resistor_array {type l units} {
-    global left column top
+    global left column top lane_nets lane_ends
+    set lane_nets {}
+    array unset lane_ends
+    foreach nets $units {
+        foreach net $nets {
+            if {[regexp {\.(FB|IN|RG)[0-9]+$} $net]} { lappend lane_nets $net }
+        }
+    }
     set w [dict get {0p35 0.35 1p41 1.41 2p85 2.85 5p73 5.73} $type]
     set pitch [expr {$w + 1.13}]
     set strap [expr {$w / 2.0 + 0.565}]
@@ -201,6 +215,30 @@ proc resistor_array {type l units} {
         stub VSS $rx $sy
     }
     set top($column) [expr {$y + 2.0}]
+
+    # lanes at 0.9 um over the bodies, the first free one for each node
+    set taken {}
+    foreach net [lsort -unique $lane_nets] {
+        lassign $lane_ends($net) x1 y1 x2 y2
+        set low [expr {min($y1, $y2) - 0.6}]
+        set high [expr {max($y1, $y2) + 0.6}]
+        for {set k 0} {$k < 9} {incr k} {
+            set lx [expr {$x + ($k - 4) * 0.9}]
+            set free 1
+            foreach span $taken {
+                lassign $span tk tlow thigh
+                if {$tk == $k && $tlow < $high && $thigh > $low} { set free 0; break }
+            }
+            if {$free} { break }
+        }
+        if {!$free} { error "no lane left for $net" }
+        lappend taken [list $k $low $high]
+        foreach {hx hy} $lane_ends($net) {
+            rect metal2 [expr {min($hx, $lx)}] [expr {$hy - 0.15}] [expr {max($hx, $lx)}] [expr {$hy + 0.15}]
+            via 2 $lx $hy
+        }
+        rect metal3 [expr {$lx - 0.2}] [expr {min($y1, $y2)}] [expr {$lx + 0.2}] [expr {max($y1, $y2)}]
+    }
 }
 
 # a MIM turned half round, so the top plate faces the bus; the bottom plate leaves through
@@ -254,6 +292,7 @@ proc bus {} {
 }
 
 set power {VDD VSS}
+set lane_nets {}
 set ports {VDD VSS PRE A9 A3 OUT9 OUT3 OUT1 V_X9 V_X3 V_X1 IB9 IB3 IB1}
 set left 0.0
 
@@ -315,7 +354,8 @@ proc legs {stage} {
     return $legs
 }
 
-# units that touch the summing node or the output take the places nearest the centre
+# units that touch the summing node or the output take the places nearest the centre, and the
+# rest follow their chain from one end of the array to the other
 proc rank {unit} {
     if {[lsearch $unit SUM] >= 0} { return 0 }
     if {[lsearch $unit LOAD] >= 0} { return 1 }
@@ -335,7 +375,12 @@ proc stage_array {stage} {
     foreach leg [array names count] {
         set places {}
         foreach index [lsearch -all $order $leg] { lappend places [list $index [expr {abs($index - $middle)}]] }
-        foreach place [lsort -real -index 1 $places] unit [lsort -integer -index 0 $pool($leg)] {
+        set places [lsort -real -index 1 $places]
+        set units [lsort -integer -index 0 $pool($leg)]
+        set near 0
+        foreach unit $units { if {[lindex $unit 0] < 2} { incr near } }
+        set rest [lsort -integer -index 0 [lrange $places $near end]]
+        foreach place [concat [lrange $places 0 [expr {$near - 1}]] $rest] unit $units {
             set at([lindex $place 0]) [nets $stage [lindex $unit 1]]
         }
     }
@@ -349,10 +394,10 @@ proc stage_array {stage} {
 set used {}
 foreach stage {9 3 1} {
     new_column caps$stage [dict get {9 45.0 3 67.0 1 71.0} $stage]
-    foreach size [dict get {9 {8 8 8 5.3 8 8} 3 {8 4.0} 1 {4.55}} $stage] {
+    foreach size [dict get {9 {8 8 8 5.6 8 8} 3 {8 4.25} 1 {5.2}} $stage] {
         mim $size [nets $stage {SUM VSS}]
     }
-    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 3.6} 1 {11 11 11 11 11 11 11 3.8}} $stage] {
+    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 4.2} 1 {11 11 11 11 11 11 11 3.0}} $stage] {
         mim $size [nets $stage {COMP DRIVE}]
     }
     bus

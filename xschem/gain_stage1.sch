@@ -382,7 +382,7 @@ mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l129 sig_type=std_logic lab=IN8}
 C {lab_pin.sym} 0 830 0 0 {name=l130 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l132 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=DRIVE}
 T {part unit for the 4/11 feedback factor} 320 840 0 0 0.2 0.2 {}
@@ -483,7 +483,7 @@ mult=1}
 C {lab_pin.sym} 780 970 0 0 {name=l167 sig_type=std_logic lab=RG11}
 C {lab_pin.sym} 780 1030 0 0 {name=l168 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 1000 0 0 {name=l169 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=CQ_1 model=cap_mim_m3_1 W=4.55 L=4.55 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1000 0 0 {name=CQ_1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 970 0 0 {name=l170 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1040 1030 0 0 {name=l171 sig_type=std_logic lab=VSS}
 T {padding sized with the pair capacitance included} 1100 1040 0 0 0.2 0.2 {}

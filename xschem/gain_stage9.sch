@@ -320,7 +320,7 @@ C {lab_pin.sym} 260 630 0 0 {name=l105 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 520 600 0 0 {name=CP4_9 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 570 0 0 {name=l106 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 520 630 0 0 {name=l107 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP5_9 model=cap_mim_m3_1 W=5.3 L=5.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP5_9 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 570 0 0 {name=l108 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 780 630 0 0 {name=l109 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 600 0 0 {name=MK0_9
