@@ -24,7 +24,7 @@ The block is 498 um by 361 um (0.180 mm2). From left to right it holds one slice
 
 Devices are placed with their generated guard rings. Every NMOS ring, resistor ring and MIM bottom plate of a dummy goes to VSS, which is the only substrate tie. The PMOS rings go to each device's own bulk net (TAIL for the input pairs).
 
-Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages have the same devices in the same places.
+Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception: they join on metal3 lanes over the resistor bodies inside the array. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages have the same devices in the same places.
 
 Arrays
 ------
@@ -72,25 +72,33 @@ Extracted wiring on the nodes that set the shape, from ``signoff extract signoff
      - Gain 3
      - Gain 1
    * - summing node
-     - 81 fF
-     - 46 fF
-     - 50 fF
-   * - compensation node (about 11 fF a compensation unit is to the output)
+     - 78 fF
+     - 42 fF
+     - 39 fF
+   * - compensation node
      - 38 fF
      - 88 fF
-     - 117 fF
+     - 116 fF
+   * - of which to the amplifier output, in parallel with the compensation units
+     - 21 fF
+     - 63 fF
+     - 86 fF
    * - amplifier output
-     - 140 fF
-     - 204 fF
-     - 255 fF
+     - 138 fF
+     - 202 fF
+     - 248 fF
    * - filter output
-     - 316 fF
-     - 307 fF
-     - 283 fF
+     - 309 fF
+     - 302 fF
+     - 279 fF
    * - first-stage output
      - 47 fF
      - 47 fF
      - 47 fF
+   * - nodes inside the resistor chains, each
+     - 4.4 fF
+     - 4.9 fF
+     - 5.8 fF
 
 Figures on the extracted core
 -----------------------------
