@@ -13,16 +13,11 @@ ctap3 v_x3 vss 1n
 vtap1 tap1 0 {vdd*0.75/1.8}
 rtap1 tap1 v_x1 10k
 ctap1 v_x1 vss 1n
-vtapth tapth 0 {vdd*0.47/1.8}
-rtapth tapth v_th 10k
-ctapth v_th vss 1n
 
 * 10 uA bias currents, as the bias mirrors give them
 ib9 vdd ib9 10u
 ib3 vdd ib3 10u
 ib1 vdd ib1 10u
-ibcmp9 vdd ib_cmp9 10u
-ibcmp3 vdd ib_cmp3 10u
 
 * preamplifier pulse: a 1 ns charge through two poles at 40 ns, 55 mV at its peak on V_BL,
 * every 405 ns from 300 ns so the phase steps 5 ns against the 25 ns sampling grid
@@ -43,9 +38,14 @@ rsource shape pre 20
 
 xcore vdd vss pre a9 a3 out9 out3 out1 v_x9 v_x3 v_x1 ib9 ib3 ib1 gain_core
 
-* range comparators on the amplifier outputs, strobe idle
-xcmp9 vdd vss v_th a9 vss q9 qb9 ib_cmp9 comparator
-xcmp3 vdd vss v_th a3 vss q3 qb3 ib_cmp3 comparator
+* comparator inputs on A9 and A3: the comparator's input device, as the gain-1 stage draws its
+* dummy, with a tail current and a drain load in place of the rest of the comparator
+xin9 in9_drain a9 in9_tail in9_tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+iin9 vdd in9_tail 20u
+rin9 in9_drain vss 20k
+xin3 in3_drain a3 in3_tail in3_tail sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+iin3 vdd in3_tail 20u
+rin3 in3_drain vss 20k
 
 * tracking hold capacitors, 0.5 pF each
 xh9 out9 vss sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1
