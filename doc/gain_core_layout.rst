@@ -8,7 +8,7 @@ The gain core is drawn by layout/gain_core.tcl, which Magic runs in batch with t
 Floorplan
 ---------
 
-The block is 498 um by 361 um (0.180 mm2). From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array and the bias bypass capacitors. Each slice has three columns:
+The block's bounding box is 498 um by 361 um, and the signoff run of signoff/gain_core.toml gives gain_core.area_um2 = 165,071. From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array and the bias bypass capacitors. Each slice has three columns:
 
 .. list-table::
    :header-rows: 1
@@ -48,19 +48,25 @@ The twelve filter capacitor units of the three ranges (21.8 um MIM, four a range
 Verification
 ------------
 
-``signoff run signoff/gain_core.toml`` checks the layout against build/netlist/gain_core.spice. The stages carry no estimated wire loads any more, and the padding and compensation part units are trimmed to the extracted wiring.
+``signoff run signoff/gain_core.toml`` checks the layout against build/netlist/gain_core.spice, in which the stages carry no estimated wire loads any more. Its last run ended in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
 
    * - Check
      - Result
-   * - DRC, KLayout deck and Magic rules
+   * - drc (KLayout deck and Magic rules)
      - 0 errors
-   * - LVS, Magic and netgen
-     - match, 523 devices
-   * - extracted wiring
-     - see the table below
+   * - lvs (Magic and netgen)
+     - match, 523 extracted devices
+   * - pex
+     - gain_core.wiring_fF = 6048 fF in all
+   * - spec
+     - core_shape met at the four corners (table below)
+   * - faults
+     - filter_unit_left_off caught by lvs
+
+The planted fault (tests/faults/filter_unit_left_off.patch) leaves one of the four range-3 filter units out of the filter array, and lvs fails with it in place.
 
 Extracted wiring on the nodes that set the shape, from ``signoff extract signoff/gain_core.toml gain_core`` (sum of every capacitor on the net):
 
@@ -103,4 +109,74 @@ Extracted wiring on the nodes that set the shape, from ``signoff extract signoff
 Figures on the extracted core
 -----------------------------
 
-The channel rows simulate the extracted netlist, because signoff/pumrix.toml gives gain_core its layout. The loop-gain bench breaks each loop inside a stage, which the drawn core has no place for, so gain_loop takes the stages from their schematics.
+The channel rows simulate the extracted netlist, because signoff/pumrix.toml gives gain_core its layout. The loop-gain bench breaks each loop inside a stage, which the drawn core has no place for, so gain_loop takes the stages from their own schematic netlists (build/netlist/gain_stage9.spice and the others), without wiring.
+
+The table compares the extracted core with the schematic as it stood before the layout, with its estimated wire loads (Cw_SUM 10 fF, Cw_LOAD 50 fF, Cw_OUT 100 fF). Extracted figures are from signoff sim runs of signoff/pumrix.toml (pkratio, enc, gain_loop), of tools/crossings.toml (pkratio at the crossings) and from ``signoff run signoff/gain_core.toml`` (core_shape). A mismatch figure is the worst of the 10 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Netlist
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - core_shape (core_shape), at most 2%
+     - extracted
+     - 1.36%
+     - 1.27%
+     - 1.34%
+     - 1.49%
+   * - pk_spread (pkratio), at most 2%
+     - extracted
+     - 1.25%
+     - 1.06%
+     - 1.22%
+     - 1.42%
+   * -
+     - schematic
+     - 0.62%
+     - 0.56%
+     - 1.04%
+     - 0.69%
+   * - pk_spread_mismatch (pkratio), at most 2%
+     - extracted
+     - 1.55%
+     - 1.30%
+     - 1.66%
+     - 2.94% (missed)
+   * -
+     - schematic
+     - 1.40%
+     - 1.16%
+     - 1.74%
+     - 1.76%
+   * - gain_stability (gain_loop), at least 60 deg
+     - stage schematics, trimmed, no wire loads
+     - 74.1 deg
+     - 74.4 deg
+     - 73.4 deg
+     - 74.1 deg
+   * -
+     - schematic
+     - 73.1 deg
+     - 73.5 deg
+     - 72.4 deg
+     - 73.0 deg
+   * - enc (enc), at most 4000 e
+     - extracted
+     - 3933 e
+     - 4490 e (missed)
+     - 3843 e
+     - 3673 e
+   * -
+     - schematic
+     - 3961 e
+     - 4517 e (missed)
+     - 3864 e
+     - 3704 e
+
+At the crossing corners pkratio (nominal) gives 3.06% at ff_hot_low, 0.65% at ss_hot_rc_low and 1.09% at ff_cold_rc_high on the extracted core, against 2.12%, 0.19% and 0.70% on the schematic.
+
+The extracted core is slower in every range, and the ranges no longer move together across the corners as closely as on the schematic, because the wiring does not follow the process corners as the MIM units and devices do. The worst case is range 1 at ff_cold, whose nine-unit input chain carries about 46 fF of wiring on its inner nodes and starts about 0.1 ns late. The attempts are recorded in doc/attempts as "Pk-1/Pk spread with mismatch", attempts 1 to 3.
