@@ -450,9 +450,9 @@ mim 70 {VDD PBIAS}
 mim 70 {VDD PTAIL}
 bus
 
-# nets that leave their column: the summing nodes, compensation nodes and amplifier outputs
-# meet on metal4 straps at the height of their own stubs, which the columns to their right
-# leave free of metal4; the rest meet on trunks above every column, as do the ports
+# a stage's own nets that leave their column (summing and compensation nodes) and the amplifier
+# outputs meet on metal4 straps at the height of their stubs, where only their own slice lies
+# between the tracks; the rest meet on trunks above every column, as do the ports
 
 proc free_height {x1 x2 target} {
     global used
