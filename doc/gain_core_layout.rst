@@ -24,7 +24,7 @@ The block's bounding box is 498 um by 361 um, and the signoff run of signoff/gai
 
 Devices are placed with their generated guard rings. Every NMOS ring, resistor ring and MIM bottom plate of a dummy goes to VSS, which is the only substrate tie. The PMOS rings go to each device's own bulk net (TAIL for the input pairs).
 
-Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception: they join on metal3 lanes over the resistor bodies inside the array. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages have the same devices in the same places.
+Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception: they join on metal3 lanes over the resistor bodies inside the array. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages share one arrangement.
 
 Arrays
 ------
