@@ -177,6 +177,8 @@ The table compares the extracted core with the schematic as it stood before the 
      - 3864 e
      - 3704 e
 
+At tt the channel bench on the extracted core gives a charge error of 3.56%, no range errors and 19.6 mW, inl gives 2.77% and aggressor 8735 e, against 4.38%, none, 19.6 mW, 2.57% and 8515 e in the CI script's sign-off run on the schematic.
+
 At the crossing corners pkratio (nominal) gives 3.06% at ff_hot_low, 0.65% at ss_hot_rc_low and 1.09% at ff_cold_rc_high on the extracted core, against 2.12%, 0.19% and 0.70% on the schematic.
 
 The extracted core is slower in every range, and the ranges no longer move together across the corners as closely as on the schematic, because the wiring does not follow the process corners as the MIM units and devices do. The worst case is range 1 at ff_cold, whose nine-unit input chain carries about 46 fF of wiring on its inner nodes and starts about 0.1 ns late. The attempts are recorded in doc/attempts as "Pk-1/Pk spread with mismatch", attempts 1 to 3.
