@@ -118,7 +118,7 @@ Figures are at 1.8 V and the typical corner. The ladder taps are ratios of VDD a
      - held range output plus the buffer offset
      - 0.35 to 1.25 V
 
-Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. The compensation capacitors and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the compensation part units of gains 3 and 1 are trimmed on the extracted core. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
+Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. The compensation capacitors and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the padding and compensation part units of gains 3 and 1 are trimmed on the extracted core. The nine-unit gain-1 input chain delays its current by the capacitance on its inner nodes, which the other two ranges lack, so a 2.1 um MIM bridge (CB_1) from PRE to the gain-1 summing node carries that share of the current and range 1 starts with the other two. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
 
 Timing
 ------

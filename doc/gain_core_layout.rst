@@ -8,7 +8,7 @@ The gain core is drawn by layout/gain_core.tcl, which Magic runs in batch with t
 Floorplan
 ---------
 
-The block's bounding box is 498 um by 361 um, and the signoff run of signoff/gain_core.toml gives gain_core.area_um2 = 165,071. From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array and the bias bypass capacitors. Each slice has three columns:
+The block's bounding box is 458 um by 361 um, and the signoff run of signoff/gain_core.toml gives gain_core.area_um2 = 165,396. From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array and the bias bypass capacitors. Each slice has three columns:
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The block's bounding box is 498 um by 361 um, and the signoff run of signoff/gai
    * - Column
      - Contents
    * - capacitors
-     - the stage's summing-node padding units at the height of its input pair, then its compensation units
+     - the stage's summing-node padding units at the height of its input pair (for gain 1 also the bridge CB_1 from PRE), then its compensation units
    * - transistors
      - one device a row, from the bias diodes at the bottom through the tail, input pair and mirror (each pair side by side in one row), second stage, nulling resistor, filter resistor, clamp and current limit
    * - resistors
@@ -24,12 +24,12 @@ The block's bounding box is 498 um by 361 um, and the signoff run of signoff/gai
 
 Devices are placed with their generated guard rings. Every NMOS ring, resistor ring and MIM bottom plate of a dummy goes to VSS, which is the only substrate tie. The PMOS rings go to each device's own bulk net (TAIL for the input pairs).
 
-Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception: they join on metal3 lanes over the resistor bodies inside the array. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages share one arrangement.
+Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception. They join on metal3 lanes over the resistor bodies inside the array, or, where the two units are neighbours joined at the same end, on a metal3 jumper beside their heads. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages share one arrangement.
 
 Arrays
 ------
 
-The resistor array of each stage puts its feedback (F), input (I) and, for gain 1, ground (G) units in a common-centroid order built from half the units and its mirror, with the odd units in the middle, and a dummy at each end. The units share their ring straps.
+The resistor array of each stage puts its feedback (F), input (I) and, for gain 1, ground (G) units in a common-centroid order built from half the units and its mirror, with the odd units in the middle, and a dummy at each end. The units share their ring straps. The nine gain-1 input units are the exception: they lie together in the middle, in chain order from the summing node outward, and each pair of neighbours is joined at alternate ends by a jumper, so the inner nodes of that chain carry the least wiring (see the design failure note "Range 1 starting late on the extracted core"). The feedback and ground units of gain 1 are placed around them as before, and the centroids of the input and feedback units lie half a unit either side of the array's centre.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The resistor array of each stage puts its feedback (F), input (I) and, for gain 
    * - gain 3
      - FFIFF FI FFIFF
    * - gain 1
-     - GFIGFIGGFIGFIG FI GIFGIFGGIFGIFG
+     - GFGFGGFGFG F IIIIIIIII GFGFGGFGFG
 
 The twelve filter capacitor units of the three ranges (21.8 um MIM, four a range) are interleaved as 9 3 1 1 3 9 9 3 1 1 3 9 between two dummies, so the three filters share one centroid. The three filter resistors are the same generated device in the same row of each slice. The compensation and padding units stay in their own slice; the design failure note "Gain core wiring on the summing nodes" gives the reason they are not interleaved across the ranges.
 
@@ -58,9 +58,9 @@ Verification
    * - drc (KLayout deck and Magic rules)
      - 0 errors
    * - lvs (Magic and netgen)
-     - match, 523 extracted devices
+     - match, 524 extracted devices
    * - pex
-     - gain_core.wiring_fF = 6048 fF in all
+     - gain_core.wiring_fF = 6059 fF in all
    * - spec
      - core_shape met at the four corners (table below)
    * - faults
@@ -79,39 +79,43 @@ Extracted wiring on the nodes that set the shape, from ``signoff extract signoff
      - Gain 1
    * - summing node
      - 78 fF
-     - 42 fF
-     - 39 fF
+     - 44 fF
+     - 44 fF
    * - compensation node
      - 38 fF
-     - 88 fF
-     - 116 fF
+     - 87 fF
+     - 119 fF
    * - of which to the amplifier output, in parallel with the compensation units
      - 21 fF
-     - 63 fF
-     - 86 fF
+     - 61 fF
+     - 89 fF
    * - amplifier output
      - 138 fF
-     - 202 fF
-     - 248 fF
+     - 200 fF
+     - 256 fF
    * - filter output
      - 309 fF
      - 302 fF
      - 279 fF
    * - first-stage output
+     - 46 fF
      - 47 fF
      - 47 fF
-     - 47 fF
-   * - nodes inside the resistor chains, each
+   * - nodes inside the input chain, each
+     - none
+     - 4.5 and 7.1 fF
+     - 2.2 to 2.7 fF
+   * - nodes inside the feedback and ground chains, each (mean)
      - 4.4 fF
-     - 4.9 fF
-     - 5.8 fF
+     - 4.7 fF
+     - 5.5 fF
 
 Figures on the extracted core
 -----------------------------
 
 The channel rows simulate the extracted netlist, because signoff/pumrix.toml gives gain_core its layout. The loop-gain bench breaks each loop inside a stage, which the drawn core has no place for, so gain_loop takes the stages from their own schematic netlists (build/netlist/gain_stage9.spice and the others), without wiring.
 
-The table compares the extracted core with the schematic as it stood before the layout, with its estimated wire loads (Cw_SUM 10 fF, Cw_LOAD 50 fF, Cw_OUT 100 fF). Extracted figures are from signoff sim runs of signoff/pumrix.toml (pkratio, enc, gain_loop), of tools/crossings.toml (pkratio at the crossings) and from ``signoff run signoff/gain_core.toml`` (core_shape). A mismatch figure is the worst of the 10 fixed-seed samples.
+The table compares the extracted core with the schematic as it stood before the layout, with its estimated wire loads (Cw_SUM 10 fF, Cw_LOAD 50 fF, Cw_OUT 100 fF) and without the bridge CB_1. Extracted figures are from signoff sim runs of signoff/pumrix.toml (pkratio, enc, gain_loop), of tools/crossings.toml (pkratio at the crossings) and from ``signoff run signoff/gain_core.toml`` (core_shape). A mismatch figure is the worst of the 10 fixed-seed samples.
 
 .. list-table::
    :header-rows: 1
@@ -124,16 +128,16 @@ The table compares the extracted core with the schematic as it stood before the 
      - ff_cold
    * - core_shape (core_shape), at most 2%
      - extracted
-     - 1.36%
-     - 1.27%
-     - 1.34%
-     - 1.49%
+     - 0.68%
+     - 0.81%
+     - 1.08%
+     - 0.93%
    * - pk_spread (pkratio), at most 2%
      - extracted
-     - 1.25%
+     - 0.47%
+     - 0.42%
      - 1.06%
-     - 1.22%
-     - 1.42%
+     - 0.57%
    * -
      - schematic
      - 0.62%
@@ -142,10 +146,10 @@ The table compares the extracted core with the schematic as it stood before the 
      - 0.69%
    * - pk_spread_mismatch (pkratio), at most 2%
      - extracted
-     - 1.55%
-     - 1.30%
+     - 1.17%
+     - 0.76%
+     - 1.91%
      - 1.66%
-     - 2.94% (missed)
    * -
      - schematic
      - 1.40%
@@ -157,7 +161,7 @@ The table compares the extracted core with the schematic as it stood before the 
      - 74.1 deg
      - 74.4 deg
      - 73.4 deg
-     - 74.1 deg
+     - 74.0 deg
    * -
      - schematic
      - 73.1 deg
@@ -177,8 +181,8 @@ The table compares the extracted core with the schematic as it stood before the 
      - 3864 e
      - 3704 e
 
-At tt the channel bench on the extracted core gives a charge error of 3.56%, no range errors and 19.6 mW, inl gives 2.77% and aggressor 8735 e, against 4.38%, none, 19.6 mW, 2.57% and 8515 e in the CI script's sign-off run on the schematic.
+The enc figures at tt, ss_cold and ff_cold and the channel, inl and aggressor figures below were taken before the gain-1 input chain was redrawn and the bridge added, and have not been run again. At tt the channel bench on the extracted core gave a charge error of 3.56%, no range errors and 19.6 mW, inl gave 2.77% and aggressor 8735 e, against 4.38%, none, 19.6 mW, 2.57% and 8515 e in the CI script's sign-off run on the schematic.
 
-At the crossing corners pkratio (nominal) gives 3.06% at ff_hot_low, 0.65% at ss_hot_rc_low and 1.09% at ff_cold_rc_high on the extracted core, against 2.12%, 0.19% and 0.70% on the schematic.
+At the crossing corners pkratio (nominal) gives 2.66% at ff_hot_low, 0.57% at ss_hot_rc_low and 0.46% at ff_cold_rc_high on the extracted core, against 2.12%, 0.19% and 0.70% on the schematic.
 
-The extracted core is slower in every range, and the ranges no longer move together across the corners as closely as on the schematic, because the wiring does not follow the process corners as the MIM units and devices do. The worst case is range 1 at ff_cold, whose nine-unit input chain carries about 46 fF of wiring on its inner nodes and starts about 0.1 ns late. The attempts are recorded in doc/attempts as "Pk-1/Pk spread with mismatch", attempts 1 to 3.
+The gain-1 input chain has no counterpart in the other ranges, and the poly capacitance and wiring on its eight inner nodes delay the onset of range 1. The bridge CB_1 from PRE to the gain-1 summing node carries that share of the input current, and the part units and padding were retrimmed with it (CQ_1 5.2 um, CCX_1 6.0 um, CQ_3 5.6 um, CCX_3 2.0 um). The attempts are recorded in doc/attempts as "Pk-1/Pk spread with mismatch", attempts 1 to 4, and the cause in the design failure note "Range 1 starting late on the extracted core".

@@ -220,6 +220,17 @@ proc resistor_array {type l units} {
     set taken {}
     foreach net [lsort -unique $lane_nets] {
         lassign $lane_ends($net) x1 y1 x2 y2
+
+        # neighbours joined at one end: a short metal3 jumper beside the heads
+        if {$x1 == $x2 && abs($y1 - $y2) < $pitch + 1.0} {
+            set jx [expr {$x1 + ($x1 < $x ? 0.8 : -0.8)}]
+            foreach hy [list $y1 $y2] {
+                rect metal2 [expr {min($x1, $jx)}] [expr {$hy - 0.15}] [expr {max($x1, $jx)}] [expr {$hy + 0.15}]
+                via 2 $jx $hy
+            }
+            rect metal3 [expr {$jx - 0.2}] [expr {min($y1, $y2)}] [expr {$jx + 0.2}] [expr {max($y1, $y2)}]
+            continue
+        }
         set low [expr {min($y1, $y2) - 0.6}]
         set high [expr {max($y1, $y2) + 0.6}]
         for {set k 0} {$k < 9} {incr k} {
@@ -371,6 +382,26 @@ proc stage_array {stage} {
     }
     foreach leg {F I G} { if {[info exists count($leg)]} { lappend counts $leg $count($leg) } }
     set order [centroid $counts]
+
+    # gain 1 keeps its input units together, from the summing node outward, and joins them with
+    # short jumpers. Lanes across the array gave each inner node about 5 fF against 2 fF here,
+    # and that wiring delays range 1 by a time constant that no MIM unit follows.
+    if {$stage == 1} {
+        set sides [centroid [list F [expr {$count(F) - 1}] G $count(G)]]
+        set half [expr {[llength $sides] / 2}]
+        set order [concat [lrange $sides 0 [expr {$half - 1}]] F [lrepeat $count(I) J] [lrange $sides $half end]]
+        set chain [list SUM]
+        for {set i [expr {$count(I) - 1}]} {$i > 0} {incr i -1} { lappend chain IN$i }
+        lappend chain PRE
+        set first [lsearch $order J]
+        for {set j 0} {$j < $count(I)} {incr j} {
+            set pair [lrange $chain $j [expr {$j + 1}]]
+            if {$j % 2} { set pair [lreverse $pair] }
+            set at([expr {$first + $j}]) [nets $stage $pair]
+        }
+        unset count(I)
+    }
+
     set middle [expr {([llength $order] - 1) / 2.0}]
     foreach leg [array names count] {
         set places {}
@@ -394,10 +425,14 @@ proc stage_array {stage} {
 set used {}
 foreach stage {9 3 1} {
     new_column caps$stage [dict get {9 45.0 3 67.0 1 71.0} $stage]
-    foreach size [dict get {9 {8 8 8 5.6 8 8} 3 {8 4.25} 1 {5.2}} $stage] {
+    foreach size [dict get {9 {8 8 8 5.6 8 8} 3 {8 5.6} 1 {5.2}} $stage] {
         mim $size [nets $stage {SUM VSS}]
     }
-    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 4.2} 1 {11 11 11 11 11 11 11 3.0}} $stage] {
+
+    # bridge across the gain-1 input chain, whose inner nodes would delay the onset of range 1
+    if {$stage == 1} { mim 2.1 [nets $stage {SUM PRE}] }
+
+    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 2.0} 1 {11 11 11 11 11 11 11 6.0}} $stage] {
         mim $size [nets $stage {COMP DRIVE}]
     }
     bus

@@ -382,7 +382,7 @@ mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l129 sig_type=std_logic lab=IN8}
 C {lab_pin.sym} 0 830 0 0 {name=l130 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=3.0 L=3.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l132 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=DRIVE}
 T {part unit for the 4/11 feedback factor} 320 840 0 0 0.2 0.2 {}
@@ -547,6 +547,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1200 0 0 {name=CF0_1 model=cap_mim_m3_1 W=21
 C {lab_pin.sym} 0 1170 0 0 {name=l190 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 0 1230 0 0 {name=l191 sig_type=std_logic lab=VSS}
 T {filter unit} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1200 0 0 {name=CB_1 model=cap_mim_m3_1 W=2.1 L=2.1 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1040 1170 0 0 {name=l300 sig_type=std_logic lab=SUM}
+C {lab_pin.sym} 1040 1230 0 0 {name=l301 sig_type=std_logic lab=PRE}
+T {bridges the input chain's own delay} 1100 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1200 0 0 {name=CF1_1 model=cap_mim_m3_1 W=21.8 L=21.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 1170 0 0 {name=l192 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 260 1230 0 0 {name=l193 sig_type=std_logic lab=VSS}

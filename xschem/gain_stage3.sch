@@ -332,7 +332,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 600 0 0 {name=CP0_3 model=cap_mim_m3_1 W=8
 C {lab_pin.sym} 780 570 0 0 {name=l110 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 780 630 0 0 {name=l111 sig_type=std_logic lab=VSS}
 T {summing node padding unit} 840 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CQ_3 model=cap_mim_m3_1 W=4.25 L=4.25 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 600 0 0 {name=CQ_3 model=cap_mim_m3_1 W=5.6 L=5.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 570 0 0 {name=l112 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1040 630 0 0 {name=l113 sig_type=std_logic lab=VSS}
 T {padding sized with the pair capacitance included} 1100 640 0 0 0.2 0.2 {}
@@ -407,7 +407,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 780 800 0 0 {name=CF3_3 model=cap_mim_m3_1 W=2
 C {lab_pin.sym} 780 770 0 0 {name=l138 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 780 830 0 0 {name=l139 sig_type=std_logic lab=VSS}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 800 0 0 {name=CCX_3 model=cap_mim_m3_1 W=4.2 L=4.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 800 0 0 {name=CCX_3 model=cap_mim_m3_1 W=2.0 L=2.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 770 0 0 {name=l140 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1040 830 0 0 {name=l141 sig_type=std_logic lab=DRIVE}
-T {part unit, trimmed on the extracted core so gain 3 keeps the delay of gains 9 and 1} 1100 840 0 0 0.2 0.2 {}
+T {part unit, trimmed with CQ_3 on the extracted core so gain 3 starts with gain 9} 1100 840 0 0 0.2 0.2 {}
