@@ -245,18 +245,35 @@ def enc_electrons(noise_volts, gain_v_per_pc):
     return float(np.sqrt(np.sum(noise ** 2)) / gain_v_per_pc * ELECTRONS_PER_PC)
 
 
-def aggressor_error_e(words, start, gain=GAIN_V_PER_PC):
-    """Peak deviation of range-9 words after the aggressor starts, bank by bank."""
-    quiet = words.sampled < start
-    loud = words.sampled > start
-    if quiet.sum() < 4 or loud.sum() < 4:
-        raise MeasureError("aggressor needs quiet and loud samples")
-    worst = 0.0
-    for parity in (0, 1):
-        bank = np.arange(len(words)) % 2 == parity
-        reference = np.median(words.value[quiet & bank])
-        worst = max(worst, np.max(np.abs(words.value[loud & bank] - reference)))
-    if np.any(words.code[loud | quiet] != 0):
+def aggressor_error_e(loud, quiet, start, gain=GAIN_V_PER_PC):
+    """Peak difference between the range-9 words of the channel on the aggressed supply and its quiet twin.
+
+    Both channels share clock, controls and start-up, so their common drift cancels.
+    """
+    if len(loud) != len(quiet) or np.any(np.abs(loud.sampled - quiet.sampled) > 1e-12):
+        raise MeasureError("loud and quiet words do not pair")
+    after = loud.sampled > start
+    if after.sum() < 4:
+        raise MeasureError("aggressor needs four words after its start")
+    if np.any(loud.code[after] != 0) or np.any(quiet.code[after] != 0):
         raise MeasureError("aggressor run left range 9")
+    worst = np.max(np.abs(loud.value[after] - quiet.value[after]))
     return float(electrons_from_volts(worst, gain))
 
+
+def bank_offsets(words):
+    """Difference between the two banks' mean OUT for each RANGE code.
+
+    A word counts once the two words before it carry the same code, because the first sample of each
+    bank after a range change still carries that bank's previous range.
+    """
+    result = {}
+    for code in RANGE_CODES:
+        banks = ([], [])
+        for index in range(2, len(words)):
+            if np.all(words.code[index - 2:index + 1] == code):
+                banks[index % 2].append(words.value[index])
+        if not banks[0] or not banks[1]:
+            raise MeasureError(f"range code {code} lacks a word in one bank")
+        result[code] = float(abs(np.mean(banks[0]) - np.mean(banks[1])))
+    return result

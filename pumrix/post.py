@@ -13,6 +13,8 @@ PKRATIO_PULSES = 5
 IDLE_WINDOW = 75e-9
 HOLD_CAPACITANCE = 0.5e-12
 BASELINE_LEAKAGES = ("10n", "100n", "1u", "3u", "10u")
+# the first words after reset still carry the start-up of the hold capacitors
+BANK_SETTLED = 60e-9
 
 
 def run_folder():
@@ -121,9 +123,19 @@ def pkratio(folder, vdd):
 def aggressor(folder, vdd):
     waves = read_wrdata(folder / "aggressor.dat")
     start, = need(read_figures(folder / "run.log"), "aggressor_start_s")
+    loud = measure.AdcWords(waves, vdd)
+    quiet = measure.AdcWords(waves, vdd, out="v(adc_quiet)", bits=("v(range1_quiet)", "v(range0_quiet)"))
+    print(f"error_e = {measure.aggressor_error_e(loud, quiet, start):.6g}")
+
+
+def bank(folder, vdd):
+    waves = read_wrdata(folder / "bank.dat")
     words = measure.AdcWords(waves, vdd)
-    words.keep(words.sampled > 100e-9)
-    print(f"error_e = {measure.aggressor_error_e(words, start):.6g}")
+    words.keep(words.sampled > BANK_SETTLED)
+    offsets = measure.bank_offsets(words)
+    for code, offset in offsets.items():
+        print(f"bank_offset{code}_mv = {offset * 1e3:.6g}")
+    print(f"bank_offset_mv = {max(offsets.values()) * 1e3:.6g}")
 
 
 def enc(folder, vdd):
@@ -143,7 +155,7 @@ def baseline(folder, vdd):
 
 
 BENCHES = {"channel": channel, "inl": inl, "pkratio": pkratio, "aggressor": aggressor, "enc": enc,
-           "baseline": baseline}
+           "baseline": baseline, "bank": bank}
 
 
 def main(argv=None):

@@ -174,16 +174,42 @@ def test_enc_known_answer_and_bad_input():
         measure.enc_electrons([1e-3], 0)
 
 
-def test_aggressor_error_bank_by_bank_in_both_orders():
-    quiet = [1.15, 1.16] * 5
-    for loud in ([1.15 + 0.001, 1.16] * 5, [1.15, 1.16 - 0.001] * 5):
-        samples = [1.16] + quiet + loud
-        words = measure.AdcWords(synthetic_channel(samples, [0] * len(samples)), VDD)
-        start = words.sampled[9] + 1e-9
-        assert len(words) == 20
-        error = measure.aggressor_error_e(words, start)
+def test_aggressor_error_against_the_quiet_twin_in_both_orders():
+    count = 30
+    drift = list(1.15 + 0.0005 * np.sin(np.arange(count) / 7))
+    beat = list(np.array(drift) + np.where(np.arange(count) == 22, 0.001, 0.0))
+    for loud_samples, quiet_samples in ((beat, drift), (drift, beat)):
+        loud = measure.AdcWords(synthetic_channel(loud_samples, [0] * count), VDD)
+        quiet = measure.AdcWords(synthetic_channel(quiet_samples, [0] * count), VDD)
+        error = measure.aggressor_error_e(loud, quiet, loud.sampled[5])
         assert error == pytest.approx(measure.electrons_from_volts(0.001), rel=1e-6)
         assert 3000 < error < 5000
+
+    same = measure.AdcWords(synthetic_channel(drift, [0] * count), VDD)
+    assert measure.aggressor_error_e(same, same, same.sampled[5]) == 0
+    left = measure.AdcWords(synthetic_channel(drift, [0] * 20 + [1] * 10), VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.aggressor_error_e(left, same, same.sampled[5])
+    short = measure.AdcWords(synthetic_channel(drift[:20], [0] * 20), VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.aggressor_error_e(short, same, same.sampled[5])
+    with pytest.raises(measure.MeasureError):
+        measure.aggressor_error_e(same, same, same.sampled[-2])
+
+
+def test_bank_offsets_by_range_in_both_orders():
+    for high, low in ((1.1503, 1.15), (1.15, 1.1503)):
+        samples = [1.2] + [0.9, high, low, high, low, high] + [0.5, 0.8, 0.7001, 0.7, 0.7001, 0.7, 0.7001] + [0.4] + [0.6] * 6
+        codes = [2] + [0] * 6 + [1] * 7 + [2] * 7
+        words = measure.AdcWords(synthetic_channel(samples, codes), VDD)
+        offsets = measure.bank_offsets(words)
+        assert offsets[0] == pytest.approx(0.0003, abs=1e-7)
+        assert offsets[1] == pytest.approx(0.0001, abs=1e-7)
+        assert offsets[2] == pytest.approx(0.0, abs=1e-7)
+
+    words = measure.AdcWords(synthetic_channel([1.15] * 8, [0] * 8), VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.bank_offsets(words)
 
 
 def test_wrdata_reader(tmp_path):

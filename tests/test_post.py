@@ -51,14 +51,35 @@ def write_wrdata(path, waves):
 def test_aggressor_from_waveforms(monkeypatch, tmp_path, capsys):
     from test_measure import synthetic_channel
 
-    quiet = [1.15, 1.16] * 5
-    loud = [1.15 + 0.002, 1.16] * 5
-    waves = synthetic_channel([1.16] * 5 + quiet + loud, [0] * 25)
+    quiet = [1.15, 1.16] * 10
+    loud = [1.15, 1.16] * 5 + [1.15 + 0.002, 1.16] * 5
+    waves = synthetic_channel(loud, [0] * 20)
+    twin = synthetic_channel(quiet, [0] * 20)
+    waves.columns["v(adc_quiet)"] = twin.columns["v(adc)"]
+    waves.columns["v(range1_quiet)"] = twin.columns["v(range1)"]
+    waves.columns["v(range0_quiet)"] = twin.columns["v(range0)"]
     write_wrdata(tmp_path / "aggressor.dat", waves)
-    start = 12.5e-9 + 25e-9 * 14 + 1e-9
-    (tmp_path / "run.log").write_text(f"aggressor_start_s = {start}\n")
+    (tmp_path / "run.log").write_text(f"aggressor_start_s = {100e-9}\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert post.main(["aggressor"]) == 0
     error = float(capsys.readouterr().out.split("error_e = ")[1])
     assert error == pytest.approx(0.002 / (9 * 0.18) * 6.241509e6, rel=1e-3)
+
+    del waves.columns["v(adc_quiet)"]
+    write_wrdata(tmp_path / "aggressor.dat", waves)
+    assert post.main(["aggressor"]) == 1
+
+
+def test_bank_offset_from_waveforms(monkeypatch, tmp_path, capsys):
+    from test_measure import synthetic_channel
+
+    samples = [1.2] * 3 + [1.1, 1.1502, 1.15, 1.1502, 1.15, 1.1502] + [1.15] * 7 + [1.1499] + [1.15] * 6
+    codes = [2] * 3 + [0] * 6 + [1] * 7 + [2] * 7
+    write_wrdata(tmp_path / "bank.dat", synthetic_channel(samples, codes))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["bank"]) == 0
+    output = capsys.readouterr().out
+    assert float(output.split("bank_offset0_mv = ")[1].split()[0]) == pytest.approx(0.2, rel=1e-3)
+    assert float(output.split("bank_offset_mv = ")[1]) == pytest.approx(0.2, rel=1e-3)

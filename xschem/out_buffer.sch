@@ -39,9 +39,9 @@ C {lab_pin.sym} 320 30 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {20 uA into the pmos diode} 340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MB2
-W=8
+W=24
 L=0.5
-nf=2
+nf=6
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -52,9 +52,9 @@ C {lab_pin.sym} 620 -30 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
 T {pmos reference diode, wide for a low vdsat in the tail} 640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=MB3
-W=80
+W=240
 L=0.5
-nf=16
+nf=48
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -63,7 +63,7 @@ C {lab_pin.sym} 920 30 0 0 {name=l13 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 920 -30 0 0 {name=l15 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {tail, 200 uA} 940 40 0 0 0.2 0.2 {}
+T {tail, 200 uA, wide for 0.1 V above vdsat at ss_cold} 940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB5
 W=40
 L=0.5
@@ -103,10 +103,10 @@ C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {output source, 1.6 mA, long for output resistance} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l29 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 2100 30 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {1.8 pF gate bypass} 2140 40 0 0 0.2 0.2 {}
+T {14 pF gate bypass, so the output source gate follows VDD at 37 MHz} 2140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=RF
 L=500
 model=res_high_po_0p35

@@ -41,7 +41,7 @@ C {lab_pin.sym} 220 0 0 0 {name=l3 sig_type=std_logic lab=OUT9}
 C {lab_pin.sym} 220 20 0 0 {name=l4 sig_type=std_logic lab=SAMPLED_A9}
 C {lab_pin.sym} 220 40 0 0 {name=l5 sig_type=std_logic lab=BOTTOM_A}
 C {lab_pin.sym} 220 60 0 0 {name=l6 sig_type=std_logic lab=BOTTOM_A_N}
-C {lab_pin.sym} 220 80 0 0 {name=l7 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 80 0 0 {name=l7 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 220 100 0 0 {name=l8 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MREF_A9
 W=10
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1120 0 0 0 {name=l17 sig_type=std_logic lab=SAMPLED_A9}
 C {lab_pin.sym} 1120 20 0 0 {name=l18 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 1120 40 0 0 {name=l19 sig_type=std_logic lab=FLIP_A9}
 C {lab_pin.sym} 1120 60 0 0 {name=l20 sig_type=std_logic lab=FLIP_A9_N}
-C {lab_pin.sym} 1120 80 0 0 {name=l21 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1120 80 0 0 {name=l21 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 1120 100 0 0 {name=l22 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=CA3 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l23 sig_type=std_logic lab=REFERENCE_A3}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 1720 0 0 0 {name=l25 sig_type=std_logic lab=OUT3}
 C {lab_pin.sym} 1720 20 0 0 {name=l26 sig_type=std_logic lab=SAMPLED_A3}
 C {lab_pin.sym} 1720 40 0 0 {name=l27 sig_type=std_logic lab=BOTTOM_A}
 C {lab_pin.sym} 1720 60 0 0 {name=l28 sig_type=std_logic lab=BOTTOM_A_N}
-C {lab_pin.sym} 1720 80 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 80 0 0 {name=l29 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 1720 100 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 0 0 0 {name=MREF_A3
 W=10
@@ -118,7 +118,7 @@ C {lab_pin.sym} 220 200 0 0 {name=l39 sig_type=std_logic lab=SAMPLED_A3}
 C {lab_pin.sym} 220 220 0 0 {name=l40 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 220 240 0 0 {name=l41 sig_type=std_logic lab=FLIP_A3}
 C {lab_pin.sym} 220 260 0 0 {name=l42 sig_type=std_logic lab=FLIP_A3_N}
-C {lab_pin.sym} 220 280 0 0 {name=l43 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 280 0 0 {name=l43 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 220 300 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 200 0 0 {name=CA1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 170 0 0 {name=l45 sig_type=std_logic lab=REFERENCE_A1}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 820 200 0 0 {name=l47 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 820 220 0 0 {name=l48 sig_type=std_logic lab=SAMPLED_A1}
 C {lab_pin.sym} 820 240 0 0 {name=l49 sig_type=std_logic lab=BOTTOM_A}
 C {lab_pin.sym} 820 260 0 0 {name=l50 sig_type=std_logic lab=BOTTOM_A_N}
-C {lab_pin.sym} 820 280 0 0 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 280 0 0 {name=l51 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 820 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 200 0 0 {name=MREF_A1
 W=10
@@ -162,7 +162,7 @@ C {lab_pin.sym} 1720 200 0 0 {name=l61 sig_type=std_logic lab=SAMPLED_A1}
 C {lab_pin.sym} 1720 220 0 0 {name=l62 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 1720 240 0 0 {name=l63 sig_type=std_logic lab=FLIP_A1}
 C {lab_pin.sym} 1720 260 0 0 {name=l64 sig_type=std_logic lab=FLIP_A1_N}
-C {lab_pin.sym} 1720 280 0 0 {name=l65 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1720 280 0 0 {name=l65 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 1720 300 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 200 0 0 {name=CB9 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 170 0 0 {name=l67 sig_type=std_logic lab=REFERENCE_B9}
@@ -173,7 +173,7 @@ C {lab_pin.sym} -80 400 0 0 {name=l69 sig_type=std_logic lab=OUT9}
 C {lab_pin.sym} -80 420 0 0 {name=l70 sig_type=std_logic lab=SAMPLED_B9}
 C {lab_pin.sym} -80 440 0 0 {name=l71 sig_type=std_logic lab=BOTTOM_B}
 C {lab_pin.sym} -80 460 0 0 {name=l72 sig_type=std_logic lab=BOTTOM_B_N}
-C {lab_pin.sym} -80 480 0 0 {name=l73 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 480 0 0 {name=l73 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} -80 500 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 400 0 0 {name=MREF_B9
 W=10
@@ -206,7 +206,7 @@ C {lab_pin.sym} 820 400 0 0 {name=l83 sig_type=std_logic lab=SAMPLED_B9}
 C {lab_pin.sym} 820 420 0 0 {name=l84 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 820 440 0 0 {name=l85 sig_type=std_logic lab=FLIP_B9}
 C {lab_pin.sym} 820 460 0 0 {name=l86 sig_type=std_logic lab=FLIP_B9_N}
-C {lab_pin.sym} 820 480 0 0 {name=l87 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 480 0 0 {name=l87 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 820 500 0 0 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 400 0 0 {name=CB3 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 370 0 0 {name=l89 sig_type=std_logic lab=REFERENCE_B3}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1420 400 0 0 {name=l91 sig_type=std_logic lab=OUT3}
 C {lab_pin.sym} 1420 420 0 0 {name=l92 sig_type=std_logic lab=SAMPLED_B3}
 C {lab_pin.sym} 1420 440 0 0 {name=l93 sig_type=std_logic lab=BOTTOM_B}
 C {lab_pin.sym} 1420 460 0 0 {name=l94 sig_type=std_logic lab=BOTTOM_B_N}
-C {lab_pin.sym} 1420 480 0 0 {name=l95 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 480 0 0 {name=l95 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 1420 500 0 0 {name=l96 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 400 0 0 {name=MREF_B3
 W=10
@@ -250,7 +250,7 @@ C {lab_pin.sym} -80 600 0 0 {name=l105 sig_type=std_logic lab=SAMPLED_B3}
 C {lab_pin.sym} -80 620 0 0 {name=l106 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} -80 640 0 0 {name=l107 sig_type=std_logic lab=FLIP_B3}
 C {lab_pin.sym} -80 660 0 0 {name=l108 sig_type=std_logic lab=FLIP_B3_N}
-C {lab_pin.sym} -80 680 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 680 0 0 {name=l109 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} -80 700 0 0 {name=l110 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CB1 model=cap_mim_m3_1 W=15.5 L=15.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 570 0 0 {name=l111 sig_type=std_logic lab=REFERENCE_B1}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 520 600 0 0 {name=l113 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 520 620 0 0 {name=l114 sig_type=std_logic lab=SAMPLED_B1}
 C {lab_pin.sym} 520 640 0 0 {name=l115 sig_type=std_logic lab=BOTTOM_B}
 C {lab_pin.sym} 520 660 0 0 {name=l116 sig_type=std_logic lab=BOTTOM_B_N}
-C {lab_pin.sym} 520 680 0 0 {name=l117 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 520 680 0 0 {name=l117 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 520 700 0 0 {name=l118 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 600 0 0 {name=MREF_B1
 W=10
@@ -294,7 +294,7 @@ C {lab_pin.sym} 1420 600 0 0 {name=l127 sig_type=std_logic lab=SAMPLED_B1}
 C {lab_pin.sym} 1420 620 0 0 {name=l128 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 1420 640 0 0 {name=l129 sig_type=std_logic lab=FLIP_B1}
 C {lab_pin.sym} 1420 660 0 0 {name=l130 sig_type=std_logic lab=FLIP_B1_N}
-C {lab_pin.sym} 1420 680 0 0 {name=l131 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1420 680 0 0 {name=l131 sig_type=std_logic lab=WELL}
 C {lab_pin.sym} 1420 700 0 0 {name=l132 sig_type=std_logic lab=VSS}
 C {capa.sym} 1800 600 0 0 {name=Cw_SUM
 value=15f
@@ -317,3 +317,12 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 0 770 0 0 {name=l137 sig_type=std_logic lab=VREF}
 C {lab_pin.sym} 0 830 0 0 {name=l138 sig_type=std_logic lab=VSS}
 T {wire estimate} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1100 0 0 {name=RW L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1070 0 0 {name=l_RW_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1130 0 0 {name=l_RW_M sig_type=std_logic lab=WELL}
+C {lab_pin.sym} -20 1100 0 0 {name=l_RW_B sig_type=std_logic lab=VSS}
+T {well filter, 110 kohm} 40 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1100 0 0 {name=CW model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {lab_pin.sym} 400 1070 0 0 {name=l_CW_c0 sig_type=std_logic lab=WELL}
+C {lab_pin.sym} 400 1130 0 0 {name=l_CW_c1 sig_type=std_logic lab=VSS}
+T {3.6 pF, 400 ns with RW, so the 37 MHz square on VDD stays off the switch junctions} 440 1140 0 0 0.2 0.2 {}
