@@ -36,11 +36,11 @@ crange0_quiet range0_quiet 0 20f
 xquiet vdd_quiet 0 in_quiet out_quiet range1_quiet range0_quiet clk_quiet rst_n_quiet force_quiet force_range1_quiet force_range0_quiet pumrix
 
 * the error is a fraction of a millivolt, below the charge error of the default tolerance on the hold nodes
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 save v(clk) v(adc) v(range1) v(range0) v(adc_quiet) v(range1_quiet) v(range0_quiet)
-tran 0.5n 470n
+tran 0.5n 470n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata aggressor.dat v(clk) v(adc) v(range1) v(range0) v(adc_quiet) v(range1_quiet) v(range0_quiet)

@@ -50,12 +50,12 @@ cload_range1 range1 0 50f
 cload_range0 range0 0 50f
 
 * a tenth of a millivolt needs tighter tolerance than the default, whose charge error on the hold nodes is near 0.5 mV
-.option reltol=1e-4
+.option reltol=1e-4 klu
 
 .control
 set num_threads=1
 save v(adc) v(clk) v(range1) v(range0)
-tran 0.1n 465n
+tran 0.5n 465n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata bank.dat v(clk) v(adc) v(range1) v(range0)

@@ -20,9 +20,12 @@ icharge in charge_node pwl(0 0
 + 1750n 0 {1750n+edge} {3.0p/charge_width} {1750n+charge_width} {3.0p/charge_width} {1750n+charge_width+edge} 0
 + 2150n 0 {2150n+edge} {4.0p/charge_width} {2150n+charge_width} {4.0p/charge_width} {2150n+charge_width+edge} 0)
 
+* the sparse KLU solver gives the same waveforms in about 60% of the time of the default one
+.option klu
+
 .control
 save v(clk) v(adc) v(range1) v(range0) i(vcharge)
-tran 0.5n 2260n
+tran 0.5n 2260n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat v(clk) v(adc) v(range1) v(range0) i(vcharge)
