@@ -36,7 +36,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - Ports
      - Current
    * - bias
-     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, ratiometric ladder from VDD with an RC of at least 10 us on every tap, VREF buffer
+     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, current-mode bandgap (pnp 1 : 8) whose current feeds a ladder of the same resistor units, an RC of at least 10 us on every tap, VREF buffer with a cascoded follower
      - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
      - 1.5 mA
    * - preamp
@@ -56,15 +56,15 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS INP INN STROBE Q QB IB
      - 0.2 mA
    * - track_hold
-     - 0.5 pF MIM hold capacitors, 3 ranges by 2 banks, low-threshold transmission gates, bottom-plate sampling, flip-around onto the buffer
+     - 0.5 pF MIM hold capacitors, 3 ranges by 2 banks, low-threshold transmission gates whose wells sit on a node filtered from VDD by 110 kohm and 3.6 pF, bottom-plate sampling, flip-around onto the buffer
      - VDD VSS OUT9 OUT3 OUT1 SUM BUF VREF, phases
      - 0.2 mA
    * - out_buffer
-     - two-stage amplifier, unity gain through the flipped hold capacitor; between samples SUM is pinned to VREF and the output stage is made a diode near 0.8 V
+     - two-stage amplifier, unity gain through the flipped hold capacitor, 14 pF from the output source gate to VDD; between samples SUM is pinned to VREF and the output stage is made a diode near 0.8 V
      - VDD VSS SUM BUF VREF IB RESET RESET_N
      - 2 mA
    * - clock_gen
-     - phases and switch drivers from the kit's standard cells
+     - phases and switch drivers from the kit's standard cells, the top, flip and reset drivers on a rail filtered by 2 kohm and 50 pF
      - VDD VSS CLK BANK SEL9 SEL3 SEL1, phases
      - 0.5 mA
    * - range_select
@@ -88,7 +88,7 @@ FORCE and FORCE_RANGE are static and asynchronous. FORCE passes a two-stage sync
 Levels
 ------
 
-Figures are at 1.8 V and the typical corner. The ladder taps are ratios of VDD and each is filtered by an RC of at least 10 us, so the 37 MHz supply aggressor does not reach them.
+Figures are at the typical corner. The ladder carries half the bandgap branch current, and the branch resistors are the ladder's own units, so every tap is a fixed voltage that does not follow VDD. V_X1 is 0.752 V at tt, ss_cold and ff_cold and 0.750 V at ss_hot, and it moves by less than 0.1 mV per 10 mV of supply (operating point of the bias cell, schematic). Each tap is filtered by an RC of at least 10 us. Because the levels no longer scale with VDD, every level sits 5% higher at 1.71 V and 5% lower at 1.89 V than the ratiometric ladder put it.
 
 .. list-table::
    :header-rows: 1
@@ -123,7 +123,7 @@ Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gai
 Timing
 ------
 
-CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge that samples bank X.
+CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, run before the top, flip and reset drivers moved to their filtered rail, except the flip, which the settle bench prints for the final design.
 
 .. list-table::
    :header-rows: 1
@@ -131,20 +131,28 @@ CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are
    * - Time
      - Event
    * - 0
-     - bank X top plates open (the sampling instant), comparators strobe, the ADC samples OUT and RANGE of the previous sample 0.5 ns later
-   * - 0.3 ns
+     - comparators strobe; the ADC samples OUT and RANGE of the previous sample 0.5 ns later
+   * - 0.48 ns
+     - bank X top plates open (the sampling instant)
+   * - 1.2 ns
      - bank X bottom plates open
-   * - 1.0 ns
-     - bank Y leaves the buffer, SUM is pinned to VREF and the output parks near 0.8 V, and bank Y tracks until the next edge
-   * - 1.0 ns
-     - comparator decisions settled in the SR latches
-   * - 1.8 ns
-     - clk_decide registers the range and the selects, 0.8 ns after the comparators settle, which the logic's input path needs at the slow Liberty corner
-   * - 3.0 ns
-     - the selected capacitor of bank X flips onto the buffer, once its select is valid
-   * - 18 ns
+   * - 1.6 ns
+     - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
+   * - 1.7 ns
+     - bank Y leaves the buffer
+   * - 2.25 ns
+     - clk_decide registers the range and the selects, which are valid at 2.52 ns
+   * - 2.5 ns
+     - BANK toggles
+   * - 3.5 ns
+     - RESET is released
+   * - 3.9 ns
+     - bank Y top plates close and bank Y tracks until the next edge (bottom plates at 4.0 ns)
+   * - 4.0 ns
+     - the selected capacitor of bank X flips onto the buffer
+   * - 19 ns
      - OUT within 0.1% of the range full scale
-   * - 26 ns
+   * - 26.7 ns
      - OUT held until here
 
 The latency is one period.
@@ -203,7 +211,9 @@ Every bench is a plain ngspice deck in benches/ run by signoff at the corners tt
    * - settle
      - back end with logic and comparators, range changes from the filter nodes; error_pct 15 ns after the flip
    * - aggressor
-     - channel forced to range 9, 20 mV peak-to-peak square on VDD at 37 MHz with 1 ns edges; error_e
+     - two copies of the channel forced to range 9, one with a 20 mV peak-to-peak square on VDD at 37 MHz with 1 ns edges, one on a steady supply; error_e from the peak difference of their words, at reltol = 1e-4
+   * - bank
+     - bias and back end with the filter outputs at the baseline, ranges stepped by the comparator inputs; bank_offset_mv, the worst difference between the two banks' mean words in one range, at reltol = 1e-4
    * - baseline
      - front end and gain_core, leakage 10 nA to 10 uA; shift_mv at OUT9
    * - servo_loop, preamp_loop, gain_loop, buffer_loop
