@@ -21,9 +21,8 @@ icharge in charge_node pwl(0 0
 + 1815n 0 {1815n+edge} {0.35p/charge_width} {1815n+charge_width} {0.35p/charge_width} {1815n+charge_width+edge} 0
 + 2220n 0 {2220n+edge} {2.0p/charge_width} {2220n+charge_width} {2.0p/charge_width} {2220n+charge_width+edge} 0)
 
-* the sparse KLU solver gives the same waveforms in about 60% of the time of the default one, and a
-* truncation tolerance of 10 moves the words by less than 1 mV, far inside the 3% of the range check
-.option klu trtol=10
+* the sparse KLU solver gives the same waveforms in about 60% of the time of the default one
+.option klu
 
 .control
 save v(clk) v(adc) v(range1) v(range0) v(force) v(force_range1) v(force_range0) i(vcharge) v(xdut.out1) i(vsupply) v(vdd_dut)
