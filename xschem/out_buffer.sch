@@ -103,10 +103,10 @@ C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 1820 -30 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
 T {output source, 1.6 mA, long for output resistance} 1840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 0 0 0 {name=CG model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -30 0 0 {name=l29 sig_type=std_logic lab=PGATE}
 C {lab_pin.sym} 2100 30 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {14 pF gate bypass, so the output source gate follows VDD at 37 MHz} 2140 40 0 0 0.2 0.2 {}
+T {1.8 pF gate bypass; a larger one slows the gate recovery after an output step and costs hold gain} 2140 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 200 0 0 {name=RF
 L=500
 model=res_high_po_0p35
