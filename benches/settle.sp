@@ -56,9 +56,6 @@ cadc adc 0 2p
 cload_range1 range1 0 50f
 cload_range0 range0 0 50f
 
-* the sparse KLU solver gives the same waveforms in about 60% of the time of the default one
-.option klu
-
 .control
 set num_threads=1
 save v(out) v(adc) v(clk) v(range1) v(range0) i(vsense) v(out9) v(out3) v(out1) v(xdut.top_a) v(xdut.top_b) v(xdut.clk_decide) v(xdut.sel9) v(xdut.sel3) v(xdut.sel1) v(xdut.flip_a9) v(xdut.flip_a3) v(xdut.flip_a1) v(xdut.flip_b9) v(xdut.flip_b3) v(xdut.flip_b1) v(xdut.bank)

@@ -13,55 +13,72 @@ The square reaches OUT through these paths of the back end and the references:
 - The gates of the reference, flip and reset switches swing to VDD, so their channel charge follows VDD at the sampling instant, and the flip switch, which stays on through the hold, carries VDD onto the summing island for the whole hold.
 - The gate of the output source of the buffer follows VDD only as far as its bypass capacitor outweighs its drain capacitance.
 
-The cuts at their causes are:
+Two cuts are kept in the design:
 
-- The ladder is fed by half the branch current of a current-mode bandgap (pnp 1 : 8), whose resistors are the ladder's own units, so every tap is a fixed voltage. The VREF follower has a cascode whose gate is filtered to VSS (110 kohm and 1.8 pF). An AC run of the bias cell alone gives |VREF/VDD| = -45 dB at 37 MHz at tt, against -26 dB before (schematic).
 - The wells of all track-and-hold switches sit on a node filtered from VDD by 110 kohm and 3.6 pF.
-- The top, flip and reset drivers run from a rail filtered from VDD by 2 kohm and 50 pF, which is 24 mV below VDD on average.
-- The bypass from the buffer's output source gate to VDD grew from 1.8 to 14 pF. The closed-loop supply gain of the buffer alone at 37 MHz fell from -28 to -34.5 dB at tt (AC run of the buffer in the buffer_loop circuit, schematic). A PMOS cascode on the output source, tried in the same run, did not improve it.
+- The ladder is fed by half the branch current of a current-mode bandgap (pnp 1 : 8), whose resistors are the ladder's own units, so every tap is a fixed voltage. This closes the pedestal path (below). For the 37 MHz square itself the taps were already quiet behind their filters.
+
+Three more cuts each lowered their path, but were taken out again because the output buffer's hold gain at ff_cold fell below -0.2 % with them (see the note on hold gain with a fixed VREF):
+
+- VREF from the bandgap ladder with a cascode on its follower, gate filtered to VSS. An AC run of the bias cell gave |VREF/VDD| = -45 dB at 37 MHz at tt, against -26 dB with the plain follower (schematic).
+- The top, flip and reset drivers on a rail filtered from VDD by 2 kohm and 50 pF.
+- 14 pF instead of 1.8 pF from the buffer's output source gate to VDD. The closed-loop supply gain of the buffer at 37 MHz fell from -28 to -34.5 dB at tt (AC run of the buffer in the buffer_loop circuit, schematic), but the gate then recovered more slowly from each output step. A PMOS cascode on the output source did not improve the supply gain, because the drain and gate-drain capacitance of the source still inject into the output.
 
 Measurement
 -----------
 
-The aggressor bench runs the channel twice in one deck: one copy on the aggressed supply and an identical copy on a steady supply, with the same clock, controls, detector and ADC. Both are forced to range 9, and error_e is the peak difference between their ADC words after the square starts. The copies share their start-up, so the slow settling of the filtered references after power-up cancels. The bench runs at reltol = 1e-4, because at the default tolerance ngspice accepts about 0.5 mV of charge error on the hold nodes. Without any square, the earlier single-channel bench already read 3165 e at the default tolerance and 1734 e at reltol = 1e-4 (tt, schematic), from that drift and noise alone.
+The aggressor bench runs the channel twice in one deck: one copy on the aggressed supply and an identical copy on a steady supply, with the same clock, controls, detector and ADC. Both are forced to range 9, and error_e is the peak difference between their ADC words after the square starts. The copies share their start-up, so the slow settling of the filtered references after power-up cancels. The bench runs at reltol = 1e-4, because at the default tolerance ngspice accepts about 0.5 mV of charge error on the hold nodes. Without any square, the earlier single-channel bench already read 3165 e at the default tolerance and 1734 e at reltol = 1e-4 (tt, schematic), from that drift and noise alone. The two channels and the tighter tolerance cost time: the bench takes 547 s of one CPU at tt with the KLU solver.
 
 Shares
 ------
 
-Each share was measured with the square on the supply of one block and every other block on a steady supply, at tt, from scratch copies of the channel deck with split supply nets (schematic). The first column is the design before these changes, single channel at the default tolerance, as the peak deviation from a run without any square after removing each run's own quiet offset. Its floor from numerical noise is about 0.4 mV. The second column is the final design against a quiet twin at reltol = 1e-4.
+Each share was measured with the square on the supply of one block and every other block on a steady supply, at tt, from scratch copies of the channel deck with split supply nets (schematic). The runs were single channels at the default tolerance on the design before these changes. The share is the peak deviation from a run without any square, after removing the offset that each run already had before the square started. The numerical floor of these runs is about 0.4 mV, so the front end and gain core shares are at that floor. Clock and logic were not run alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Square on
-     - Before (mV)
-     - After (mV)
+     - Peak at OUT (mV)
    * - bias and references
      - 0.99
-     - SHARE_BIAS
    * - front end
      - 0.74
-     - not run
    * - gain core
      - 0.75
-     - not run
-   * - track-and-hold switches (wells)
+   * - track-and-hold switch wells
      - 0.63
-     - SHARE_TH
    * - switch drivers (top, bottom, flip, reset)
      - 0.94
-     - SHARE_DRV
    * - output buffer
      - 1.32
-     - SHARE_BUF
-   * - clock and logic
-     - not run
-     - not run
+
+Repeated at reltol = 1e-4 on an intermediate design (bandgap VREF with cascode, filtered wells, 14 pF bypass), the drivers gave 0.63 mV and the buffer 1.14 mV, so the output buffer stays the largest path. Its output source injects its drain and gate-drain charge into OUT at every supply edge, and the loop removes it within a few nanoseconds, so the error is largest when a supply edge falls just before the ADC instant.
 
 Results
 -------
 
-RESULTS
+The aggressor bench with the final design gives these figures (schematic), against the 3000 e of the row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - error_e
+     - Before these changes
+   * - tt
+     - 6567
+     - 8515
+   * - ss_hot
+     - AGG_SS_HOT
+     - 7398
+   * - ss_cold
+     - AGG_SS_COLD
+     - 6864
+   * - ff_cold
+     - AGG_FF_COLD
+     - 8542
+
+The figures before come from the sign-off run of the earlier single-channel bench, whose own floor without any square was 3165 e at tt, so the two columns do not compare one to one. With the VREF cascode, the filtered driver rail and the 14 pF bypass in place the bench gave 5114 e at tt. The row stays unmet. The largest remaining path is the output buffer's output source, and the next step is a buffer whose hold gain keeps enough margin at ff_cold to take those three cuts back.
 
 Pedestals against supply
 ------------------------
@@ -92,4 +109,4 @@ The pedestal of each range was measured with FORCE set to its code and no charge
      - 1162.12
      - -0.043
 
-The slope is 15 times smaller and of the opposite sign. What is left comes from the supply rejection of the stages themselves at low frequency, and it is not flat: between 1.71 and 1.8 V it is -0.057 mV/mV at range 9, between 1.8 and 1.89 V -0.027 mV/mV.
+These runs were made while VREF still came from the bandgap ladder. VREF went back to a ratiometric divider afterwards, and it reaches OUT only as its movement between the sampling instant and the buffer's filtered copy. The channel bench at tt with the final design reads pedestals of 1158.6, 1152.6 and 1164.7 mV, within 0.7 mV of the 1.8 V column. The slope is 15 times smaller and of the opposite sign. What is left comes from the supply rejection of the stages themselves at low frequency, and it is not flat: between 1.71 and 1.8 V it is -0.057 mV/mV at range 9, between 1.8 and 1.89 V -0.027 mV/mV.

@@ -36,7 +36,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - Ports
      - Current
    * - bias
-     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, current-mode bandgap (pnp 1 : 8) whose current feeds a ladder of the same resistor units, an RC of at least 10 us on every tap, VREF buffer with a cascoded follower
+     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, current-mode bandgap (pnp 1 : 8) whose current feeds a ladder of the same resistor units, an RC of at least 10 us on every tap, VREF buffer from a filtered ratiometric divider
      - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
      - 1.5 mA
    * - preamp
@@ -60,11 +60,11 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS OUT9 OUT3 OUT1 SUM BUF VREF, phases
      - 0.2 mA
    * - out_buffer
-     - two-stage amplifier, unity gain through the flipped hold capacitor, 14 pF from the output source gate to VDD; between samples SUM is pinned to VREF and the output stage is made a diode near 0.8 V
+     - two-stage amplifier, unity gain through the flipped hold capacitor; between samples SUM is pinned to VREF and the output stage is made a diode near 0.8 V
      - VDD VSS SUM BUF VREF IB RESET RESET_N
      - 2 mA
    * - clock_gen
-     - phases and switch drivers from the kit's standard cells, the top, flip and reset drivers on a rail filtered by 2 kohm and 50 pF
+     - phases and switch drivers from the kit's standard cells
      - VDD VSS CLK BANK SEL9 SEL3 SEL1, phases
      - 0.5 mA
    * - range_select
@@ -88,7 +88,9 @@ FORCE and FORCE_RANGE are static and asynchronous. FORCE passes a two-stage sync
 Levels
 ------
 
-Figures are at the typical corner. The ladder carries half the bandgap branch current, and the branch resistors are the ladder's own units, so every tap is a fixed voltage that does not follow VDD. V_X1 is 0.752 V at tt, ss_cold and ff_cold and 0.750 V at ss_hot, and it moves by less than 0.1 mV per 10 mV of supply (operating point of the bias cell, schematic). Each tap is filtered by an RC of at least 10 us. Because the levels no longer scale with VDD, every level sits 5% higher at 1.71 V and 5% lower at 1.89 V than the ratiometric ladder put it.
+Figures are at the typical corner. The ladder carries half the bandgap branch current, and the branch resistors are the ladder's own units, so every tap is a fixed voltage that does not follow VDD. V_X1 is 0.752 V at tt, ss_cold and ff_cold and 0.750 V at ss_hot, and it moves by less than 0.1 mV per 10 mV of supply (operating point of the bias cell, schematic). Each tap is filtered by an RC of at least 10 us. Because the taps no longer scale with VDD, every level set by them sits 5% higher at 1.71 V and 5% lower at 1.89 V than the ratiometric ladder put it.
+
+VREF alone stays a ratio of VDD (10 of 24 ladder units, filtered by 10 us). It appears at OUT only as the difference between its value at the sampling instant and its filtered value in the buffer, so its level does not enter the pedestal, and the output buffer's hold gain at ff_cold needs it near 0.79 V at 1.89 V.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +114,7 @@ Figures are at the typical corner. The ladder carries half the bandgap branch cu
      - 0.47 V
      -
    * - SUM, VREF
-     - 0.75 V
+     - 0.75 V, 5/12 of VDD
      - buffer reset level
    * - OUT
      - held range output plus the buffer offset
@@ -123,7 +125,7 @@ Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gai
 Timing
 ------
 
-CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, run before the top, flip and reset drivers moved to their filtered rail, except the flip, which the settle bench prints for the final design.
+CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, and the flip agrees with the 3.95 ns that the settle bench itself prints.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +150,7 @@ CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are
      - RESET is released
    * - 3.9 ns
      - bank Y top plates close and bank Y tracks until the next edge (bottom plates at 4.0 ns)
-   * - 4.0 ns
+   * - 3.95 ns
      - the selected capacitor of bank X flips onto the buffer
    * - 19 ns
      - OUT within 0.1% of the range full scale
