@@ -27,7 +27,7 @@ Three more cuts each lowered their path, but were taken out again because the ou
 Measurement
 -----------
 
-The aggressor bench runs the channel twice in one deck: one copy on the aggressed supply and an identical copy on a steady supply, with the same clock, controls, detector and ADC. Both are forced to range 9, and error_e is the peak difference between their ADC words after the square starts. The copies share their start-up, so the slow settling of the filtered references after power-up cancels. The bench runs at reltol = 1e-4, because at the default tolerance ngspice accepts about 0.5 mV of charge error on the hold nodes. Without any square, the earlier single-channel bench already read 3165 e at the default tolerance and 1734 e at reltol = 1e-4 (tt, schematic), from that drift and noise alone. The two channels and the tighter tolerance cost time: the bench takes 547 s of one CPU at tt with the KLU solver.
+The aggressor bench runs the channel twice in one deck: one copy on the aggressed supply and an identical copy on a steady supply, with the same clock, controls, detector and ADC. Both are forced to range 9, and error_e is the peak difference between their ADC words after the square starts. The copies share their start-up, so the slow settling of the filtered references after power-up cancels. The bench runs at reltol = 1e-4, because at the default tolerance ngspice accepts about 0.5 mV of charge error on the hold nodes. Without any square, the earlier single-channel bench already read 3165 e at the default tolerance and 1734 e at reltol = 1e-4 (tt, schematic), from that drift and noise alone. The two channels and the tighter tolerance cost time: the bench takes 367 to 547 s of one CPU over the four corners with the KLU solver.
 
 Shares
 ------
@@ -52,7 +52,7 @@ Each share was measured with the square on the supply of one block and every oth
    * - output buffer
      - 1.32
 
-Repeated at reltol = 1e-4 on an intermediate design (bandgap VREF with cascode, filtered wells, 14 pF bypass), the drivers gave 0.63 mV and the buffer 1.14 mV, so the output buffer stays the largest path. Its output source injects its drain and gate-drain charge into OUT at every supply edge, and the loop removes it within a few nanoseconds, so the error is largest when a supply edge falls just before the ADC instant.
+Repeated at reltol = 1e-4 on an intermediate design (bandgap VREF with cascode, filtered wells, 14 pF bypass), as single channels judged against a linear trend of their quiet words, the drivers gave 0.63 mV and the buffer 1.14 mV, so the output buffer stays the largest path. Its output source injects its drain and gate-drain charge into OUT at every supply edge, and the loop removes it within a few nanoseconds, so the error is largest when a supply edge falls just before the ADC instant.
 
 Results
 -------
@@ -69,13 +69,13 @@ The aggressor bench with the final design gives these figures (schematic), again
      - 6567
      - 8515
    * - ss_hot
-     - AGG_SS_HOT
+     - 7106
      - 7398
    * - ss_cold
-     - AGG_SS_COLD
+     - 6605
      - 6864
    * - ff_cold
-     - AGG_FF_COLD
+     - 6838
      - 8542
 
 The figures before come from the sign-off run of the earlier single-channel bench, whose own floor without any square was 3165 e at tt, so the two columns do not compare one to one. With the VREF cascode, the filtered driver rail and the 14 pF bypass in place the bench gave 5114 e at tt. The row stays unmet. The largest remaining path is the output buffer's output source, and the next step is a buffer whose hold gain keeps enough margin at ff_cold to take those three cuts back.

@@ -28,19 +28,21 @@ The channel, inl, settle, aggressor and bank decks now use KLU, and the channel 
      -
      -
    * - channel, after
-     - 374 s
-     - 292 s
-     - 401 s
-     - 445 s
+     - 422 s
+     - 371 s
+     - 347 s
+     - 349 s
    * - inl, before (CI sign-off run)
      - 551 to 609 s over the corners
      -
      -
      -
    * - inl, after
-     - 325 s
-     - INL_SS_HOT
-     - INL_SS_COLD
-     - INL_FF_COLD
+     - 348 s
+     - not run
+     - not run
+     - not run
 
-The times after are CPU seconds of single runs with two simulations of this worktree and those of three other worktrees sharing 8 cores, so they carry the load of the machine. The channel still exceeds the 6 minute cap at ss_cold and ff_cold.
+The times after are CPU seconds of single runs with two simulations of this worktree and those of three other worktrees sharing 8 cores, so they carry the load of the machine. The same deck took 292 to 445 s on an intermediate design state in an earlier round, so the load moves these times by a quarter. Under this load the channel stays near the 6 minute cap and exceeds it at tt. The inl bench was run at tt only after its change.
+
+The aggressor bench now runs two channels at reltol = 1e-4 and takes 367 to 547 s over the four corners (175 to 207 s before), and the new bank bench takes 125 to 180 s. Their time-outs are 30 and 13 minutes.
