@@ -13,6 +13,8 @@ PKRATIO_PULSES = 5
 IDLE_WINDOW = 75e-9
 HOLD_CAPACITANCE = 0.5e-12
 BASELINE_LEAKAGES = ("10n", "100n", "1u", "3u", "10u")
+# the first words after reset still carry the start-up of the hold capacitors
+BANK_SETTLED = 60e-9
 
 
 def run_folder():
@@ -125,9 +127,19 @@ def core_shape(folder, vdd):
 def aggressor(folder, vdd):
     waves = read_wrdata(folder / "aggressor.dat")
     start, = need(read_figures(folder / "run.log"), "aggressor_start_s")
+    loud = measure.AdcWords(waves, vdd)
+    quiet = measure.AdcWords(waves, vdd, out="v(adc_quiet)", bits=("v(range1_quiet)", "v(range0_quiet)"))
+    print(f"error_e = {measure.aggressor_error_e(loud, quiet, start):.6g}")
+
+
+def bank(folder, vdd):
+    waves = read_wrdata(folder / "bank.dat")
     words = measure.AdcWords(waves, vdd)
-    words.keep(words.sampled > 100e-9)
-    print(f"error_e = {measure.aggressor_error_e(words, start):.6g}")
+    words.keep(words.sampled > BANK_SETTLED)
+    offsets = measure.bank_offsets(words)
+    for code, offset in offsets.items():
+        print(f"bank_offset{code}_mv = {offset * 1e3:.6g}")
+    print(f"bank_offset_mv = {max(offsets.values()) * 1e3:.6g}")
 
 
 def enc(folder, vdd):
@@ -161,7 +173,7 @@ def enc_split(folder, vdd):
 
 
 BENCHES = {"channel": channel, "inl": inl, "pkratio": pkratio, "core_shape": core_shape,
-           "aggressor": aggressor, "enc": enc, "baseline": baseline, "enc_split": enc_split}
+           "aggressor": aggressor, "enc": enc, "baseline": baseline, "enc_split": enc_split, "bank": bank}
 
 
 def main(argv=None):
