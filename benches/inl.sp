@@ -25,7 +25,8 @@ icharge in charge_node pwl(0 0
 
 .control
 save v(clk) v(adc) v(range1) v(range0) i(vcharge)
-tran 0.5n 2260n 0 2n
+* runs 300 ns past the last charge so that its peak word is taken at every corner
+tran 0.5n 2450n 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata inl.dat v(clk) v(adc) v(range1) v(range0) i(vcharge)

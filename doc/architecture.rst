@@ -36,7 +36,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - Ports
      - Current
    * - bias
-     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, current-mode bandgap (pnp 1 : 8) whose current feeds a ladder of the same resistor units, an RC of at least 10 us on every tap, VREF buffer from a filtered ratiometric divider
+     - constant-gm reference with start-up, PMOS mirror outputs of 10 uA, current-mode bandgap (pnp 1 : 8) with its own start-up kick on the mirror gate, whose current feeds a ladder of the same resistor units, an RC of at least 10 us on every tap, VREF buffer from a filtered ratiometric divider
      - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
      - 1.5 mA
    * - preamp

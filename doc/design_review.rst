@@ -143,3 +143,98 @@ Moving the comparators ahead of the filters, holding an exceeded range off and m
      - low
      - FORCE_RANGE is taken only while FORCE is low and held while it is high, so a change under FORCE never reaches the range; a forced 3 selects gain 1, and RANGE is read from the select registers
      - logic bench case of a code changed under FORCE (0 failures)
+
+Cases from the review of the first channel
+------------------------------------------
+
+The first channel was read as netlists and waveforms after it landed, and the front end and gain core were run alone with 1 ns charges. Figures in the last column are from the schematic unless they name the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At 4 pC IN falls 73 mV, a quarter of the input device's overdrive, and PRE's peak is 6.3% (tt) to 9.5% (ss_hot) below proportional and 15 ns late. Range-1 INL is 2.6 to 18.5%.
+     - high
+     - the preamp's fold cascode and mirror were widened so that they stay saturated over the 4 pC current swing, and the closed-loop poles were made equal (Preamplifier linearity)
+     - preamp_linearity row, -0.17 to +0.37% over the four corners; inl 0.87% (tt) to 5.36% (ss_hot), not met and listed
+   * - L2
+     - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
+     - medium
+     - not fixed: a class-AB output built in a scratch netlist either lost the supply rejection (0.043 of VDD at PRE) or compressed 4 pC by 1.8% (Preamp class-AB output and supply note)
+     - preamp_supply 0.0018 to 0.0081 of VDD at OUT9; listed in signoff/pending
+   * - L3
+     - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.
+     - medium
+     - the slow part was a split pair of closed-loop poles in the preamp; they are now equal at Rf Cf / 2, and the tail follows Rf Cf, which is untrimmed
+     - preamp_lin tail 0.30% (tt), 2.58% (ss_hot), 1.97% (ss_cold), -0.13% (ff_cold) against 0.2% for two 40 ns poles, shown in the pulse-tail plot; listed
+   * - L4
+     - The aggressor error is a 3 MHz beat of about 2.2 mV at OUT against 0.78 mV, and the ladder taps and VREF follow VDD.
+     - high
+     - shares measured one block at a time (output buffer 1.32 mV, bias 0.99 mV, switch drivers 0.94 mV, gain core 0.75 mV, front end 0.74 mV, switch wells 0.63 mV at tt); the ladder is fed from a bandgap, the switch wells are filtered and the buffer tail was widened (Supply aggressor)
+     - aggressor 6567 to 7106 e on the schematic core, not met and listed; pedestals move -0.04 mV per mV of supply (was +0.64)
+   * - L5
+     - The settle bench ran past its 2-minute time-out on a loaded machine, and the run failed.
+     - medium
+     - every bench's time-out is at least three times its measured time, and the channel-level benches use KLU with a 2 ns maximum step
+     - bench run times in the README
+
+Review of the new preamplifier, references, timing and drawn gain core
+----------------------------------------------------------------------
+
+The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timing, the drawn gain core with its bridge capacitor and the two-channel aggressor bench were reviewed by a reviewer who had only the specification and the changed plan. The reviewer worked the cases with small numerical models and simulated no circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Two equal closed-loop poles at Rf Cf / 2 leave a loop gain of about 2 at 1/tau, so the input device's own curve reaches PRE. At 4 pC its current falls from 3.3 to 1.25 mA and range-1 INL is 0.32% at the peak phase and 0.77% 12.5 ns before it (model at gm/I_D of 12).
+     - high
+     - not made yet: close the preamp loop near 50 MHz and form the second 40 ns pole outside it
+     - inl, not met and listed
+   * - N2
+     - The inl bench samples at one phase, and the error moves from 0.02 to 0.77% across the period, so one phase can pass a failing design.
+     - medium
+     - not made yet: charges at five phases, worst reported
+     - listed in signoff/pending
+   * - N3
+     - The timing table opens the top plates (0.48 ns) before the bottom plates (1.2 ns), which keeps the switches' signal-dependent charge: 1.4 to 1.9% gain error and 0.17 to 0.21% of full scale INL over the range-1 span.
+     - high
+     - not checked yet against the switch netlist; the inl bench's compression at the slow corners lies between OUT1 and the ADC and may be this
+     - inl at ss_hot and ss_cold, listed
+   * - N4
+     - RESET is asserted at 1.6 ns while bank Y is still on the buffer until 1.7 ns, so the selected capacitor is rewritten to the park level and pulls about 39 mV from its filter when it tracks again, leaving 4 mV (2.3 to 5.9 mV with R and C low or high) at the next sample of an automatic range change.
+     - medium
+     - not made yet: bank Y leaves the buffer before RESET
+     - channel range_errors and charge_error_pct; listed
+   * - N5
+     - The flip at 3.95 ns and 0.1% at 19 ns are 15.05 ns apart, and 16.5 ns from the valid selects.
+     - medium
+     - none: the settle bench judges OUT 15 ns after the flip, when OUT takes the new range, and the table's 19 ns is a rounded reading
+     - settling 0.012 to 0.094% over the four corners
+   * - N6
+     - A bandgap has a zero-current state, and the plan named a start-up for the constant-gm reference only.
+     - medium
+     - the bandgap has its own start-up kick on its mirror gate in the bias cell; the plan now says so
+     - startup, every tap ready after both supply ramps, bias_startup 0.19 to 0.23 us
+   * - N7
+     - Estimated from a unit's poly capacitance, the bridge CB_1 is 1.5 times what the gain-1 input chain needs, so range 1 would lead by 0.12 ns (0.7% of spread).
+     - low
+     - none: CB_1 was sized against the extracted chain, and the extracted core holds the rows
+     - pkratio on the extracted core, 0.42 to 1.06% nominal and 1.91% worst of 10 samples; crossings with R and C low and high 0.57% and 0.46%
+   * - N8
+     - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
+     - medium
+     - the crossing corners are in a configuration of their own and each block's shortest bench was run there (Headroom); inl, channel and settle with the residue of N4 were not run there
+     - listed in signoff/pending

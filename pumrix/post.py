@@ -88,6 +88,10 @@ def channel(folder, vdd):
     print(f"power_mw = {power:.6g}")
 
 
+# samples after a charge that may hold its peak
+INL_WINDOW = 250e-9
+
+
 def inl(folder, vdd):
     waves = read_wrdata(folder / "inl.dat")
     words = measure.AdcWords(waves, vdd)
@@ -98,8 +102,8 @@ def inl(folder, vdd):
     peaks = []
     for start, _ in pulses:
         before = np.nonzero(words.sampled < start)[0]
-        after = np.nonzero((words.sampled >= start) & (words.sampled <= start + 250e-9))[0]
-        if len(before) == 0 or len(after) == 0:
+        after = np.nonzero((words.sampled >= start) & (words.sampled <= start + INL_WINDOW))[0]
+        if len(before) == 0 or len(after) == 0 or words.sampled[-1] < start + INL_WINDOW:
             raise measure.MeasureError(f"pulse at {start * 1e9:.1f} ns lacks samples")
         pedestal = words.value[before[-1]]
         peaks.append(float(np.max(pedestal - words.value[after])))

@@ -119,3 +119,39 @@ def test_core_shape_reads_its_own_waves(monkeypatch, tmp_path, capsys):
 
     (tmp_path / "core_shape.dat").write_text("time v(out9)\n0 1.15\n")
     assert post.main(["core_shape"]) == 1
+
+
+def inl_run(starts, count, gain=0.18):
+    from test_measure import PERIOD, synthetic_channel
+
+    from pumrix import measure
+
+    scale = synthetic_channel([1.15] * count, [2] * count).scale
+    current = np.zeros_like(scale)
+    for start, charge in zip(starts, [0.5, 2.0, 4.0]):
+        current[(scale >= start) & (scale < start + 1e-9)] = charge * 1e-12 / 1e-9
+    samples = [1.15] * count
+
+    # word k holds the sample taken at edge k - 1, and the response follows the charge that is found
+    for start, charge in measure.find_pulses(scale, current):
+        for word in range(count):
+            since = PERIOD / 2 + (word - 1) * PERIOD - start
+            if 0 < since <= 200e-9:
+                samples[word] = 1.15 - gain * charge * (since / 100e-9) * np.exp(1 - since / 100e-9)
+    waves = synthetic_channel(samples, [2] * count)
+    waves.columns["i(vcharge)"] = current
+    return waves
+
+
+def test_inl_reads_each_peak_and_needs_the_whole_window(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_wrdata(tmp_path / "inl.dat", inl_run([100e-9, 500e-9, 900e-9], 50))
+    assert post.main(["inl"]) == 0
+    output = capsys.readouterr().out
+    assert float(output.split("gain_v_per_pc = ")[1].split()[0]) == pytest.approx(0.18, rel=0.05)
+    assert float(output.split("inl_pct = ")[1]) < 0.1
+
+    # the last charge's peak falls after the end of the run
+    write_wrdata(tmp_path / "inl.dat", inl_run([100e-9, 500e-9, 900e-9], 41))
+    assert post.main(["inl"]) == 1
