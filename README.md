@@ -60,8 +60,10 @@ The project needs these tools on the machine, where `.ci/run` checks for them:
 
 | Tool | Use |
 |---|---|
-| `signoff` | the project's sign-off: `signoff run signoff/pumrix.toml` runs every bench at every corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
+| `signoff` | the project's sign-off: `signoff run signoff/pumrix.toml` runs every bench at every corner and judges each figure against the specification, and `signoff run signoff/gain_core.toml` checks the drawn gain core (DRC, LVS, extraction and its own row). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. |
 | xschem | netlists of the leaf cells |
+| Magic, Netgen | the gain core layout from layout/gain_core.tcl, its DRC, extraction and LVS (through signoff) |
+| KLayout (Python module in $PYTHON_EXE) | the layout plot, and the kit's DRC deck (through signoff) |
 | ngspice | every bench |
 | Yosys, Icarus Verilog | synthesis and logic benches of range_select |
 | OpenROAD flow scripts | place and route of range_select on sky130hd |
@@ -74,6 +76,7 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells as xschem schematics |
+| layout/ | the Magic Tcl script that draws gain_core, and its plot script |
 | spice/ | front end, back end and channel as SPICE subcircuits |
 | rtl/ | range_select in SystemVerilog and its synthesis script |
 | benches/ | ngspice decks of every bench |
@@ -85,7 +88,7 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## CI
 
-`.ci/run` installs what it uses, builds the netlists and the logic from source, runs `make test`, runs `signoff run signoff/pumrix.toml` whole and prints signoff/pending.
+`.ci/run` installs what it uses, builds the netlists, the gain core layout and the logic from source, runs `make test`, runs `signoff run` whole on every configuration in signoff/ (signoff/pumrix.toml and signoff/gain_core.toml) and prints signoff/pending.
 
 ## Bench run times
 
