@@ -65,7 +65,7 @@ Operating conditions
 Results
 -------
 
-The figure of every row at every corner is in the results table of the README, from one sign-off run of the schematic. The rows not met yet, and the reasons, are listed in signoff/pending.
+The figure of every row at every corner is in the results table of the README, from one sign-off run of the CI script. Every row whose bench contains the gain core simulates it as drawn and extracted by Magic, and every other block from its schematic, as the table's Netlist column says. The gain core layout is described in the Gain core layout document. The rows not met yet, and the reasons, are listed in signoff/pending.
 
 Figures
 -------
@@ -78,4 +78,4 @@ The whole channel at tt: the ADC samples of OUT and the range code for the force
 
 The three filter outputs for 0.3 pC at tt, each normalised to its own peak.
 
-Both plots are drawn by tools/plots.py from the channel and pkratio runs at tt of the CI script's sign-off run of 2026-12-20 (schematic).
+Both plots are drawn by tools/plots.py from the channel and pkratio runs at tt of the CI script's sign-off run of 2026-12-21 (extracted gain core, other blocks from their schematics).

@@ -162,7 +162,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - At 4 pC IN falls 73 mV, a quarter of the input device's overdrive, and PRE's peak is 6.3% (tt) to 9.5% (ss_hot) below proportional and 15 ns late. Range-1 INL is 2.6 to 18.5%.
      - high
      - the preamp's fold cascode and mirror were widened so that they stay saturated over the 4 pC current swing, and the closed-loop poles were made equal (Preamplifier linearity)
-     - preamp_linearity row, -0.17 to +0.37% over the four corners; inl 0.87% (tt) to 5.36% (ss_hot), not met and listed
+     - preamp_linearity row, -0.10 to +0.42% over the four corners; inl 0.45 to 0.92%, not met and listed (CI sign-off run, extracted gain core)
    * - L2
      - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
      - medium
@@ -177,7 +177,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - The aggressor error is a 3 MHz beat of about 2.2 mV at OUT against 0.78 mV, and the ladder taps and VREF follow VDD.
      - high
      - shares measured one block at a time (output buffer 1.32 mV, bias 0.99 mV, switch drivers 0.94 mV, gain core 0.75 mV, front end 0.74 mV, switch wells 0.63 mV at tt); the ladder is fed from a bandgap, the switch wells are filtered and the buffer tail was widened (Supply aggressor)
-     - aggressor 6567 to 7106 e on the schematic core, not met and listed; pedestals move -0.04 mV per mV of supply (was +0.64)
+     - aggressor 7340 to 7813 e (CI sign-off run, extracted gain core), not met and listed; pedestals move -0.04 mV per mV of supply (was +0.64)
    * - L5
      - The settle bench ran past its 2-minute time-out on a loaded machine, and the run failed.
      - medium
@@ -187,7 +187,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
 Review of the new preamplifier, references, timing and drawn gain core
 ----------------------------------------------------------------------
 
-The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timing, the drawn gain core with its bridge capacitor and the two-channel aggressor bench were reviewed by a reviewer who had only the specification and the changed plan. The reviewer worked the cases with small numerical models and simulated no circuit.
+The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timing, the drawn gain core with its bridge capacitor and the two-channel aggressor bench were reviewed against the specification and the changed plan alone. The cases were worked with small numerical models, and no circuit was simulated for the review.
 
 .. list-table::
    :header-rows: 1
@@ -222,17 +222,17 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - The flip at 3.95 ns and 0.1% at 19 ns are 15.05 ns apart, and 16.5 ns from the valid selects.
      - medium
      - none: the settle bench judges OUT 15 ns after the flip, when OUT takes the new range, and the table's 19 ns is a rounded reading
-     - settling 0.012 to 0.094% over the four corners
+     - settling 0.012 to 0.093% over the four corners (CI sign-off run)
    * - N6
      - A bandgap has a zero-current state, and the plan named a start-up for the constant-gm reference only.
      - medium
      - the bandgap has its own start-up kick on its mirror gate in the bias cell; the plan now says so
-     - startup, every tap ready after both supply ramps, bias_startup 0.19 to 0.23 us
+     - startup, every tap ready after both supply ramps, bias_startup 0.19 to 0.22 us (CI sign-off run)
    * - N7
      - Estimated from a unit's poly capacitance, the bridge CB_1 is 1.5 times what the gain-1 input chain needs, so range 1 would lead by 0.12 ns (0.7% of spread).
      - low
      - none: CB_1 was sized against the extracted chain, and the extracted core holds the rows
-     - pkratio on the extracted core, 0.42 to 1.06% nominal and 1.91% worst of 10 samples; crossings with R and C low and high 0.57% and 0.46%
+     - pkratio on the extracted core, 0.17 to 0.56% nominal and 1.55% worst of 10 samples (CI sign-off run); crossings with R and C low and high 0.57% and 0.46% (first preamp)
    * - N8
      - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
      - medium

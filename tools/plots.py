@@ -31,7 +31,7 @@ def channel_plot(run, output, vdd):
     bottom.set_ylabel("RANGE")
     bottom.set_xlabel("time (us)")
     bottom.set_yticks([0, 1, 2])
-    figure.suptitle(f"channel, {run.name} (schematic)", fontsize=9)
+    figure.suptitle(f"channel, {run.name} ({netlist_of(run)})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
 
@@ -49,9 +49,14 @@ def shape_plot(run, output):
     axis.set_xlabel("time after the charge (ns)")
     axis.set_ylabel("normalised pulse")
     axis.legend(fontsize=8)
-    axis.set_title(f"filter outputs for 0.3 pC, {run.name} (schematic)", fontsize=9)
+    axis.set_title(f"filter outputs for 0.3 pC, {run.name} ({netlist_of(run)})", fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
+
+
+def netlist_of(run):
+    cells = run / "cells.spice"
+    return "extracted gain core" if cells.is_file() and "extracted by Magic" in cells.read_text() else "schematic"
 
 
 def main(argv=None):

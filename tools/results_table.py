@@ -29,6 +29,19 @@ def figures_of(values):
     return figures
 
 
+def netlist_of(row, runs):
+    """What the row's runs simulated: the extracted gain core, schematics only, or no analog netlist."""
+    bench = row["figure"].split(".")[0]
+    cells = [path.read_text() for path in sorted((runs / bench).glob("*/cells.spice"))]
+    if not cells:
+        return ""
+    if any("extracted by Magic" in text for text in cells):
+        return "extracted gain core"
+    if any(".subckt" in text.lower() for text in cells):
+        return "schematic"
+    return "no analog netlist"
+
+
 def limit_text(row):
     parts = []
     if "min" in row:
@@ -50,9 +63,9 @@ def meets(row, value):
     return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
 
 
-def table(rows, figures):
-    lines = ["| Row | Limit | Unit | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|" + "---|" * len(CORNERS)]
+def table(rows, figures, runs):
+    lines = ["| Row | Limit | Unit | Netlist | " + " | ".join(CORNERS) + " |",
+             "|---|---|---|---|" + "---|" * len(CORNERS)]
     for row in rows:
         cells = []
         for corner in CORNERS:
@@ -65,16 +78,18 @@ def table(rows, figures):
             count = f" worst of {len(values)}" if len(values) > 1 else ""
             cells.append(f"{value:.4g}{mark}{count}")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {netlist_of(row, runs)} | "
+                     + " | ".join(cells) + " |")
     return "\n".join(lines)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 tools/results_table.py")
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("runs", type=Path, help="the run folders of the same run (its spec/ tree)")
     parser.add_argument("configurations", nargs="+", help="limits and configuration files with [[spec]] rows")
     arguments = parser.parse_args(argv)
-    print(table(rows_of(arguments.configurations), figures_of(arguments.values)))
+    print(table(rows_of(arguments.configurations), figures_of(arguments.values), arguments.runs))
     return 0
 
 

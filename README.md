@@ -16,32 +16,40 @@ The charge of a sample is (pedestal(RANGE) − OUT) × 3^RANGE / (9 × 0.18 V/pC
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), from the sign-off run of the CI script on a clean clone, 2026-12-20, which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes this table from the run's spec/values.csv. Rows marked missed stand in signoff/pending with their reasons.
+Every figure below is from the sign-off run of the CI script on a clean clone, 2026-12-21, which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row's runs simulated: "extracted gain core" is the gain core as drawn and extracted by Magic, with every other block from its schematic, "schematic" is schematics alone and "no analog netlist" is the logic. A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes these tables from the run's spec/values.csv and its run folders. Rows marked missed stand in signoff/pending with their reasons.
 
-| Row | Limit | Unit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|---|
-| channel_charge | <= 5 | % | 4.381 |  |  |  |
-| channel_ranges | <= 0 | count | 0 | 0 | 0 | 0 |
-| power | <= 30 | mW | 19.61 |  |  |  |
-| enc | <= 4000 | e | 3961 | 4517 (missed) | 3864 | 3704 |
-| enc_stretch (stretch) | <= 3000 | e | 3961 (missed) | 4517 (missed) | 3864 (missed) | 3704 (missed) |
-| inl | <= 0.3 | % | 2.57 (missed) | 18.45 (missed) | 5.577 (missed) | 0.44 (missed) |
-| pk_spread | <= 2 | % | 0.6247 | 0.5615 | 1.039 | 0.6879 |
-| pk_spread_mismatch | <= 2 | % | 1.399 worst of 10 | 1.163 worst of 10 | 1.737 worst of 10 | 1.758 worst of 10 |
-| settling | <= 0.1 | % | 0.02451 | 0.07457 | 0.08239 | 0.01193 |
-| aggressor | <= 3000 | e | 8515 (missed) | 7398 (missed) | 6864 (missed) | 8542 (missed) |
-| baseline | <= 5 | mV | 0.14 | 0.17 | 0.15 | 0.15 |
-| servo_stability | >= 45 | deg | 65.67 | 65.1 | 65.67 | 65.98 |
-| preamp_stability | >= 60 | deg | 76.16 | 76.51 | 76.72 | 75.21 |
-| gain_stability | >= 60 | deg | 73.14 | 73.47 | 72.4 | 72.97 |
-| buffer_stability | >= 60 | deg | 66.36 | 68.36 | 69.91 | 63.52 |
-| bias_startup | <= 5 | us | 0.1893 | 0.2021 | 0.1958 | 0.1691 |
-| model_agreement | <= 1 | % | 0.2804 | 0.8134 | 0.2695 | 0.6392 |
-| logic_bench | <= 0 | count | 0 |  |  |  |
-| logic_setup | >= 0 | ns | 0.0019 |  |  |  |
-| logic_hold | >= 0 | ns | 0.1499 |  |  |  |
-| logic_route | <= 0 | count | 0 |  |  |  |
-| hold_gain | >= -0.2 and <= 0.2 | % | -0.1644 | -0.05649 | -0.06045 | -0.1892 |
+| Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| channel_charge | <= 5 | % | extracted gain core | 4.432 |  |  |  |
+| channel_ranges | <= 0 | count | extracted gain core | 0 | 0 | 0 | 0 |
+| power | <= 30 | mW | extracted gain core | 19.26 |  |  |  |
+| enc | <= 4000 | e | extracted gain core | 3844 | 4308 (missed) | 3741 | 3636 |
+| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3844 (missed) | 4308 (missed) | 3741 (missed) | 3636 (missed) |
+| inl | <= 0.3 | % | extracted gain core | 0.916 (missed) | 0.5066 (missed) | 0.4476 (missed) | 0.5068 (missed) |
+| pk_spread | <= 2 | % | extracted gain core | 0.1684 | 0.3253 | 0.53 | 0.562 |
+| pk_spread_mismatch | <= 2 | % | extracted gain core | 0.8786 worst of 10 | 0.7374 worst of 10 | 1.099 worst of 10 | 1.551 worst of 10 |
+| settling | <= 0.1 | % | schematic | 0.02608 | 0.07971 | 0.09315 | 0.01194 |
+| aggressor | <= 3000 | e | extracted gain core | 7375 (missed) | 7735 (missed) | 7340 (missed) | 7813 (missed) |
+| baseline | <= 5 | mV | extracted gain core | 0.15 | 0.18 | 0.18 | 0.14 |
+| servo_stability | >= 45 | deg | extracted gain core | 77.78 | 77.47 | 77.66 | 78.02 |
+| preamp_stability | >= 60 | deg | extracted gain core | 71.3 | 72.55 | 72.45 | 69.41 |
+| gain_stability | >= 60 | deg | schematic | 73.61 | 73.89 | 72.94 | 73.78 |
+| buffer_stability | >= 60 | deg | schematic | 66.23 | 68.2 | 69.81 | 63.4 |
+| bias_startup | <= 5 | us | schematic | 0.2061 | 0.2247 | 0.2221 | 0.1917 |
+| model_agreement | <= 1 | % | extracted gain core | 0.07712 | 0.1057 | 0.1661 | 0.1291 |
+| logic_bench | <= 0 | count | no analog netlist | 0 |  |  |  |
+| logic_setup | >= 0 | ns | no analog netlist | 0.0019 |  |  |  |
+| logic_hold | >= 0 | ns | no analog netlist | 0.1499 |  |  |  |
+| logic_route | <= 0 | count | no analog netlist | 0 |  |  |  |
+| preamp_linearity | >= -0.9 and <= 0.9 | % | extracted gain core | 0.1063 | 0.05223 | -0.09818 | 0.4168 |
+| bank_offset | <= 0.26 | mV | schematic | 0.01494 | 0.04167 | 0.03362 | 0.03019 |
+| hold_gain | >= -0.2 and <= 0.2 | % | schematic | -0.1601 | -0.05702 | -0.04206 | -0.1839 |
+
+The drawn gain core alone (signoff/gain_core.toml, SIGNOFF PASS in the same CI run: DRC 0 errors, LVS match, 165,396 um2):
+
+| Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|---|
+| core_shape | <= 2 | % | extracted gain core | 0.6808 | 0.8104 | 1.079 | 0.9316 |
 
 ## Getting started
 
@@ -92,22 +100,27 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-20 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. The channel and inl benches exceed theirs, which stands in signoff/pending. The logic, flow and model commands are not timed here; the flow takes about 1.5 minutes.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. With the extracted gain core the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), which stands in signoff/pending. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 28 minutes.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 207 s | 192 s | 175 s | 197 s |
-| baseline | 2 s | 3 s | 2 s | 2 s |
-| buffer_loop | 0 s | 0 s | 1 s | 0 s |
-| channel | 632 s | 587 s | 589 s | 641 s |
-| enc | 11 s | 10 s | 11 s | 11 s |
+| aggressor | 711 s | 548 s | 600 s | 691 s |
+| bank | 160 s | 131 s | 162 s | 192 s |
+| baseline | 12 s | 9 s | 10 s | 9 s |
+| buffer_loop | 1 s | 1 s | 1 s | 1 s |
+| channel | 545 s | 476 s | 497 s | 520 s |
+| enc | 61 s | 49 s | 50 s | 54 s |
 | flow |  |  |  |  |
-| gain_loop | 11 s | 11 s | 12 s | 11 s |
-| inl | 601 s | 551 s | 574 s | 609 s |
+| gain_loop | 9 s | 12 s | 12 s | 10 s |
+| inl | 547 s | 469 s | 504 s | 555 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 10 s, samples 6 to 9 s | 9 s, samples 6 to 7 s | 7 s, samples 6 to 7 s | 8 s, samples 6 to 7 s |
-| preamp_loop | 5 s | 5 s | 5 s | 5 s |
-| servo_loop | 2 s | 2 s | 2 s | 3 s |
-| settle | 52 s | 61 s | 59 s | 54 s |
-| startup | 1 s | 1 s | 1 s | 1 s |
+| pkratio | 37 s, samples 24 to 36 s | 28 s, samples 27 to 41 s | 29 s, samples 28 to 42 s | 33 s, samples 23 to 36 s |
+| preamp_lin | 104 s | 98 s | 89 s | 68 s |
+| preamp_loop | 33 s | 37 s | 52 s | 45 s |
+| servo_loop | 8 s | 8 s | 11 s | 11 s |
+| settle | 41 s | 43 s | 49 s | 52 s |
+| startup | 1 s | 2 s | 2 s | 2 s |
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| core_shape | 23 s | 24 s | 21 s | 21 s |
