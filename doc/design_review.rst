@@ -238,3 +238,8 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - medium
      - the crossing corners are in a configuration of their own and each block's shortest bench was run there (Headroom); inl, channel and settle with the residue of N4 were not run there
      - listed in signoff/pending
+   * - N9
+     - The aggressor's edge moves 2.03 ns against the sampling instant from one sample to the next, so the difference of two channels finds the peak error only to that step unless the run is about 135 samples long.
+     - low
+     - none yet: the bench runs 15 samples after the square starts, which covers every phase once in 2.03 ns steps, and the row is missed by more than a factor of 2 already
+     - aggressor, listed in signoff/pending
