@@ -100,7 +100,7 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. With the extracted gain core the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), which stands in signoff/pending. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 28 minutes.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. With the extracted gain core the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), which stands in signoff/pending. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 28 minutes. The preamp_supply and enc_split benches carry no row, so the sign-off run does not run them; the supply coupling and ENC shares in the Preamplifier linearity and ENC documents come from runs of their own, named there.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
