@@ -261,7 +261,6 @@ def aggressor_error_e(loud, quiet, start, gain=GAIN_V_PER_PC):
     return float(electrons_from_volts(worst, gain))
 
 
-
 def two_pole_pulse(time, tau):
     """Impulse response of two equal real poles, scaled to a peak of 1 at t = tau."""
     if tau <= 0:

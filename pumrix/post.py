@@ -15,6 +15,8 @@ HOLD_CAPACITANCE = 0.5e-12
 BASELINE_LEAKAGES = ("10n", "100n", "1u", "3u", "10u")
 # the first words after reset still carry the start-up of the hold capacitors
 BANK_SETTLED = 60e-9
+# samples after a charge that may hold its peak
+INL_WINDOW = 250e-9
 
 
 def run_folder():
@@ -86,10 +88,6 @@ def channel(folder, vdd):
     print(f"charge_error_pct = {measure.charge_error_pct(measured, injected):.6g}")
     print(f"range_errors = {errors}")
     print(f"power_mw = {power:.6g}")
-
-
-# samples after a charge that may hold its peak
-INL_WINDOW = 250e-9
 
 
 def inl(folder, vdd):
