@@ -3,14 +3,14 @@ vdd vdd_source 0 {vdd}
 rdd vdd_source vdd 1
 vss vss 0 0
 
-* ladder taps, ratios of VDD filtered as the ladder filters them (10 us)
-vtap9 tap9 0 {vdd*0.43/1.8}
+* ladder taps at the bias cell's levels, which do not follow VDD, filtered as the ladder filters them (10 us)
+vtap9 tap9 0 0.431
 rtap9 tap9 v_x9 10k
 ctap9 v_x9 vss 1n
-vtap3 tap3 0 {vdd*0.55/1.8}
+vtap3 tap3 0 0.552
 rtap3 tap3 v_x3 10k
 ctap3 v_x3 vss 1n
-vtap1 tap1 0 {vdd*0.75/1.8}
+vtap1 tap1 0 0.752
 rtap1 tap1 v_x1 10k
 ctap1 v_x1 vss 1n
 
@@ -21,7 +21,7 @@ ib1 vdd ib1 10u
 
 * preamplifier pulse: a 1 ns charge through two poles at 40 ns, 55 mV at its peak on V_BL,
 * every 405 ns from 300 ns so the phase steps 5 ns against the 25 ns sampling grid
-vbase base 0 {vdd*0.35/1.8}
+vbase base 0 0.351
 vshape shape base pwl(
 + 0n 0.00000 1n 0.00193 2n 0.00548 3n 0.00885 4n 0.01206 6n 0.01798
 + 8n 0.02330 12n 0.03229 16n 0.03936 20n 0.04479 24n 0.04883 28n 0.05170
