@@ -19,7 +19,7 @@ VDD ?=
 T ?=
 Q ?= 0.5p
 
-.PHONY: all setup netlists layout layout-plot test logic channel enc aggressor inl model signoff flow clean
+.PHONY: all setup netlists layout layout-plot test logic channel enc aggressor inl inl-phases model signoff flow clean
 all: netlists
 
 setup: $(VENV)/ready
@@ -87,6 +87,10 @@ SIM = signoff sim $(CONFIG) $(1) --corner $(SIGNOFF_CORNER) $(AT) --out build/si
 
 channel enc aggressor inl: setup netlists operating-point
 	$(call SIM,$@)
+
+# the inl bench at five phases of the 25 ns clock, too long a sweep for CI
+inl-phases: setup netlists operating-point
+	signoff sim $(CONFIG) inl --corner $(SIGNOFF_CORNER) $(AT) --at phase=0,5n,10n,15n,20n -j 5 --out build/sim/inl_phases
 
 model: setup netlists operating-point
 	$(call SIM,model)
