@@ -266,3 +266,11 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1800 370 0 0 {name=l80 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 1800 430 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {wire estimate} 1840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CPB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l82 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 0 630 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {10 pF, holds the tail gate on VDD through the supply edges} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l84 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 300 630 0 0 {name=l85 sig_type=std_logic lab=VDD}
+T {75 fF from VDD to the output stage gate, so the output stage sinks the charge that the output source injects at a supply edge} 340 640 0 0 0.2 0.2 {}
