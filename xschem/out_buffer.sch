@@ -164,12 +164,12 @@ C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=SOURCE2}
 C {lab_pin.sym} 1480 200 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {degeneration} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M3
 W=10
 L=0.5
 nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 170 0 0 {name=l50 sig_type=std_logic lab=MIRROR}
@@ -177,12 +177,12 @@ C {lab_pin.sym} 1780 200 0 0 {name=l51 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l53 sig_type=std_logic lab=VSS}
 T {mirror load} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M4
 W=10
 L=0.5
 nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 170 0 0 {name=l54 sig_type=std_logic lab=STAGE1}
