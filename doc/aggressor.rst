@@ -13,12 +13,37 @@ The square reaches OUT through these paths of the back end and the references:
 - The gates of the reference, flip and reset switches swing to VDD, so their channel charge follows VDD at the sampling instant, and the flip switch, which stays on through the hold, carries VDD onto the summing island for the whole hold.
 - The gate of the output source of the buffer follows VDD only as far as its bypass capacitor outweighs its drain capacitance.
 
-Two cuts are kept in the design:
+These cuts are kept in the design:
 
 - The wells of all track-and-hold switches sit on a node filtered from VDD by 110 kohm and 3.6 pF.
 - The ladder is fed by half the branch current of a current-mode bandgap (pnp 1 : 8), whose resistors are the ladder's own units, so every tap is a fixed voltage. This closes the pedestal path (below). For the 37 MHz square itself the taps were already quiet behind their filters.
+- The VREF follower is 400 um at 0.35 um instead of 200 um at 0.15 um. Its drain conductance had carried the square onto VREF, and an AC run of the bias cell (schematic) gives |VREF/VDD| at 37 MHz of -36 to -38 dB over the four corners against -26 dB before. A 0.5 um follower gave -40 dB but cost hold gain at the hot low-supply crossing (design failure note "VREF follower length").
+- In the output buffer, 75 fF from VDD to the output stage gate. A supply edge injects the drain and gate-drain charge of the output source into OUT, and the same edge now lifts the output stage gate by the amount that sinks it. The tail gate has 10 pF to VDD, so the tail current holds through the edges.
 
-Three more cuts each lowered their path, but were taken out again because the output buffer's hold gain at ff_cold fell below -0.2 % with them (see the note on hold gain with a fixed VREF):
+The buffer alone was measured in transient in the buffer_loop circuit, with the 20 mV square on its supply, the loop closed through the flipped hold capacitor and OUT at 1.16 V (scratch deck, schematic). The peak deviation at the ADC capacitor is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before (mV)
+     - With the cuts (mV)
+   * - tt
+     - 1.15
+     - 0.62
+   * - ss_hot
+     - 1.24
+     - 0.74
+   * - ss_cold
+     - 1.10
+     - 0.60
+   * - ff_cold
+     - 1.24
+     - 0.62
+
+Before the cuts, the output source, its diode and bypass gave 1.10 mV of the 1.15 mV at tt with the rest of the buffer on a quiet supply, and the rest gave 0.36 mV, as a slow negative step that comes from the tail source. What is left is a positive peak of about 0.4 mV within 1 ns of the edge and a negative step of about 0.4 mV that decays over the following 10 ns.
+
+Three more cuts each lowered their path, but were taken out again because the output buffer's hold gain at ff_cold fell below -0.2 % with them (design failure note "Hold gain with a fixed VREF"):
 
 - VREF from the bandgap ladder with a cascode on its follower, gate filtered to VSS. An AC run of the bias cell gave |VREF/VDD| = -45 dB at 37 MHz at tt, against -26 dB with the plain follower (schematic).
 - The top, flip and reset drivers on a rail filtered from VDD by 2 kohm and 50 pF.
@@ -57,28 +82,28 @@ Repeated at reltol = 1e-4 on an intermediate design (bandgap VREF with cascode, 
 Results
 -------
 
-The aggressor bench with the final design gives these figures (schematic), against the 3000 e of the row:
+The aggressor bench gives these figures against the 3000 e of the row (signoff sim runs with the extracted gain core):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - error_e
-     - Before these changes
+     - Before the buffer and VREF cuts (CI sign-off run)
    * - tt
-     - 6567
-     - 8515
+     - 5707
+     - 7375
    * - ss_hot
-     - 7106
-     - 7398
+     - 5699
+     - 7735
    * - ss_cold
-     - 6605
-     - 6864
+     - 5452
+     - 7340
    * - ff_cold
-     - 6838
-     - 8542
+     - 6008
+     - 7813
 
-The figures before come from the sign-off run of the earlier single-channel bench, whose own floor without any square was 3165 e at tt, so the two columns do not compare one to one. With the VREF cascode, the filtered driver rail and the 14 pF bypass in place the bench gave 5114 e at tt. The row stays unmet. The largest remaining path is the output buffer's output source, and the next step is a buffer whose hold gain keeps enough margin at ff_cold to take those three cuts back.
+The row stays unmet, and the paths left are mostly outside the output buffer and the references. At tt the cuts took 0.53 mV off the buffer's own peak and 10 dB off VREF, and the bench figure fell by 1668 e, or 0.43 mV. What is left, 1.48 mV at tt, is about twice the 0.78 mV of the row. The share runs above put the switch drivers at 0.63 to 0.94 mV and the switch wells at 0.63 mV, each close to the whole row, and both paths are in the track-and-hold and its drivers. The filtered driver rail of the fourth attempt would close the largest of them. It belongs to the switch drivers, and it cost 0.007 to 0.01 % of hold gain at ff_cold, which the buffer now has to spare (-0.163 % against -0.2 %).
 
 Pedestals against supply
 ------------------------

@@ -82,3 +82,31 @@ allows. The preamp, servo, bias and hold capacitor take 7.9 million, of which Rf
 degeneration, both set by DC conditions, are about 2.4 million. The row needs the gain-9 stage or the
 buffer to become quieter, or the servo's degeneration to take more of the headroom above IN than its
 present 0.45 V.
+
+Since then the output buffer's mirror load moved to low-threshold devices and its tail gate got a bypass to VDD, both for the supply aggressor (Supply aggressor, attempt 6). The enc bench with the extracted gain core (signoff sim runs) gives:
+
+.. list-table:: ENC estimate with the present buffer (extracted gain core, enc bench)
+   :header-rows: 1
+
+   * - Corner
+     - OUT9 peak gain
+     - Output buffer
+     - ENC (estimate)
+   * - tt
+     - 1.650 V/pC
+     - 0.402 mV, 1520 e
+     - 3773 e
+   * - ss_hot
+     - 1.496 V/pC
+     - 0.424 mV, 1767 e
+     - 4238 e
+   * - ss_cold
+     - 1.507 V/pC
+     - 0.357 mV, 1477 e
+     - 3670 e
+   * - ff_cold
+     - 1.799 V/pC
+     - 0.405 mV, 1406 e
+     - 3562 e
+
+ss_hot misses by 5.9 %, and the row needs 2.0 million e^2 less there. Taken from the buffer alone, that is a cut of 39 % in its rms noise. The enc_split bench does not run with the extracted gain core, whose device names carry no block, so the other shares above are still the schematic ones.

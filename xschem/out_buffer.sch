@@ -176,7 +176,7 @@ C {lab_pin.sym} 1820 170 0 0 {name=l50 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1780 200 0 0 {name=l51 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {mirror load} 1840 240 0 0 0.2 0.2 {}
+T {mirror load, low threshold so the diode side leaves the input device more drain voltage, for hold-gain margin at ff_cold} 1840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M4
 W=10
 L=0.5
@@ -206,7 +206,7 @@ T {output stage} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l62 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 300 430 0 0 {name=l63 sig_type=std_logic lab=BUF}
-T {Miller capacitor, 67 deg at tt} 340 440 0 0 0.2 0.2 {}
+T {Miller capacitor, 66 deg at tt} 340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MR1
 W=2
 L=0.15
