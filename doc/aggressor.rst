@@ -17,7 +17,7 @@ These cuts are kept in the design:
 
 - The wells of all track-and-hold switches sit on a node filtered from VDD by 110 kohm and 3.6 pF.
 - The ladder is fed by half the branch current of a current-mode bandgap (pnp 1 : 8), whose resistors are the ladder's own units, so every tap is a fixed voltage. This closes the pedestal path (below). For the 37 MHz square itself the taps were already quiet behind their filters.
-- The VREF follower is 400 um at 0.35 um instead of 200 um at 0.15 um. Its drain conductance had carried the square onto VREF, and an AC run of the bias cell (schematic) gives |VREF/VDD| at 37 MHz of -36 to -38 dB over the four corners against -26 dB before. A 0.5 um follower gave -40 dB but cost hold gain at the hot low-supply crossing (design failure note "VREF follower length").
+- The VREF follower is 400 um at 0.35 um instead of 200 um at 0.15 um. Its drain conductance had carried the square onto VREF, and an AC run of the bias cell (schematic) gives |VREF/VDD| at 37 MHz of -36 to -40 dB over the four corners against -24 to -28 dB before. A 0.5 um follower gave -40 dB but cost hold gain at the hot low-supply crossing (design failure note "VREF follower length").
 - In the output buffer, 75 fF from VDD to the output stage gate. A supply edge injects the drain and gate-drain charge of the output source into OUT, and the same edge now lifts the output stage gate by the amount that sinks it. The tail gate has 10 pF to VDD, so the tail current holds through the edges.
 
 The buffer alone was measured in transient in the buffer_loop circuit, with the 20 mV square on its supply, the loop closed through the flipped hold capacitor and OUT at 1.16 V (scratch deck, schematic). The peak deviation at the ADC capacitor is:

@@ -128,8 +128,8 @@ Operating point of the bias cell in a scratch deck with the buffer_loop circuit 
      - 0.005 V
      - fails the rule, unchanged from the first bias cell; listed as pending
    * - VREF amplifier load MA4, follower MF, sink MNS
-     - 0.18 V, 0.93 V, 0.55 V
-     -
+     - 0.20 V, 0.94 V, 0.55 V
+     - MA4 and MF measured again after MF went to 0.35 um (AC deck of the bias cell at ss_cold, schematic)
 
 Both amplifiers sense about 0.75 to 0.81 V with low-threshold NMOS pairs, which leaves their tails near 0.2 V at 0 C. V_X1 stays at 0.752 V there.
 
@@ -151,6 +151,9 @@ Back end
    * - buffer mirror M4, output M5, output source MB4
      - 0.68 V, 0.58 V, 0.76 V
      -
+   * - buffer mirror M3, M4 on low-threshold devices, OUT at 1.16 V
+     - 0.57 V, 0.68 V
+     - 0.46 V and 0.56 V at ff, 85 C, 1.71 V (operating point of the buffer_loop circuit, schematic)
    * - reference and summing switches (NMOS only) at 0.75 V
      - gate drive 0.20 V, 285 ohm
      -
