@@ -164,25 +164,25 @@ C {lab_pin.sym} 1500 170 0 0 {name=l47 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1500 230 0 0 {name=l48 sig_type=std_logic lab=SOURCE2}
 C {lab_pin.sym} 1480 200 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {degeneration} 1540 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 200 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=M3
 W=10
 L=0.5
 nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 170 0 0 {name=l50 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1780 200 0 0 {name=l51 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1820 230 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 200 0 0 {name=l53 sig_type=std_logic lab=VSS}
-T {mirror load} 1840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 200 0 0 {name=M4
+T {mirror load, low threshold so the diode side leaves the input device more drain voltage, for hold-gain margin at ff_cold} 1840 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 200 0 0 {name=M4
 W=10
 L=0.5
 nf=2
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2120 170 0 0 {name=l54 sig_type=std_logic lab=STAGE1}
@@ -206,7 +206,7 @@ T {output stage} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l62 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 300 430 0 0 {name=l63 sig_type=std_logic lab=BUF}
-T {Miller capacitor, 67 deg at tt} 340 440 0 0 0.2 0.2 {}
+T {Miller capacitor, 66 deg at tt} 340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MR1
 W=2
 L=0.15
@@ -266,3 +266,11 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1800 370 0 0 {name=l80 sig_type=std_logic lab=BUF}
 C {lab_pin.sym} 1800 430 0 0 {name=l81 sig_type=std_logic lab=VSS}
 T {wire estimate} 1840 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 600 0 0 {name=CPB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l82 sig_type=std_logic lab=PBIAS}
+C {lab_pin.sym} 0 630 0 0 {name=l83 sig_type=std_logic lab=VDD}
+T {10 pF, holds the tail gate on VDD through the supply edges} 40 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 0 {name=l84 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 300 630 0 0 {name=l85 sig_type=std_logic lab=VDD}
+T {75 fF from VDD to the output stage gate, so the output stage sinks the charge that the output source injects at a supply edge} 340 640 0 0 0.2 0.2 {}
