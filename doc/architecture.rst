@@ -120,12 +120,14 @@ VREF alone stays a ratio of VDD (10 of 24 ladder units, filtered by 10 us). It a
      - held range output plus the buffer offset
      - 0.35 to 1.25 V
 
-Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. The compensation capacitors and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the padding and compensation part units of gains 3 and 1 are trimmed on the extracted core. The nine-unit gain-1 input chain delays its current by the capacitance on its inner nodes, which the other two ranges lack, so a 2.1 um MIM bridge (CB_1) from PRE to the gain-1 summing node carries that share of the current and range 1 starts with the other two. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
+Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. Once the gain-3 stage passes its full scale, its pair moves V_X3 by a few millivolts through its gate charge, and the gain-1 stage repeats that step 2.75 times at A1, so the channel's top level adds 66 pF of MIM on V_X3 (Gain-1 reference moved by the overloaded gain-3 stage). The compensation capacitors and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the padding and compensation part units of gains 3 and 1 are trimmed on the extracted core. The nine-unit gain-1 input chain delays its current by the capacitance on its inner nodes, which the other two ranges lack, so a 2.1 um MIM bridge (CB_1) from PRE to the gain-1 summing node carries that share of the current and range 1 starts with the other two. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
 
 Timing
 ------
 
-CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, and the flip agrees with the 3.95 ns that the settle bench itself prints.
+CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, and the flip agrees with the 3.91 ns that the settle bench itself prints. Where a time moves from edge to edge, the range over five edges is given.
+
+The top plate of each hold capacitor is its VREF side and the bottom plate its filter side. The top plates open first, so the charge on each top-plate node is fixed at that instant and the bottom-plate switches' signal-dependent charge goes to a node that the buffer drives later. A scratch run with the opposite order raised the range-1 INL from 0.80 to 1.51% (inl deck with internal nodes, tt, schematic gain core).
 
 .. list-table::
    :header-rows: 1
@@ -136,25 +138,25 @@ CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are
      - comparators strobe; the ADC samples OUT and RANGE of the previous sample 0.5 ns later
    * - 0.48 ns
      - bank X top plates open (the sampling instant)
-   * - 1.2 ns
+   * - 1.19 to 1.24 ns
      - bank X bottom plates open
-   * - 1.6 ns
-     - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
-   * - 1.7 ns
+   * - 1.29 to 1.55 ns
      - bank Y leaves the buffer
-   * - 2.25 ns
-     - clk_decide registers the range and the selects, which are valid at 2.52 ns
-   * - 2.5 ns
+   * - 1.96 to 2.01 ns
+     - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
+   * - 2.20 to 2.29 ns
+     - clk_decide registers the range and the selects, which are valid at 2.48 ns
+   * - 2.50 to 2.58 ns
      - BANK toggles
-   * - 3.5 ns
+   * - 3.42 to 3.55 ns
      - RESET is released
-   * - 3.9 ns
-     - bank Y top plates close and bank Y tracks until the next edge (bottom plates at 4.0 ns)
-   * - 3.95 ns
+   * - 3.86 to 3.99 ns
+     - bank Y top plates close and bank Y tracks until the next edge (bottom plates at 3.96 to 4.09 ns)
+   * - 3.91 to 4.03 ns
      - the selected capacitor of bank X flips onto the buffer
    * - 19 ns
      - OUT within 0.1% of the range full scale
-   * - 26.7 ns
+   * - 26.3 ns
      - OUT held until here
 
 The latency is one period.

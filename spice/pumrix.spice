@@ -13,4 +13,8 @@ cw_vref vref VSS 100f
 cw_v_th v_th VSS 50f
 cw_a9 a9 VSS 30f
 cw_a3 a3 VSS 30f
+
+* v_x3 is shared by the gain-3 and gain-1 pairs, and the gain-3 pair dumps charge on it when that
+* stage overloads above 1.3 pC, which the gain-1 output repeats 2.75 times; 66 pF here cuts the step 4x
+xdecouple_x3 v_x3 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=33 m=33
 .ends pumrix
