@@ -211,13 +211,13 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
    * - N3
      - The timing table opens the top plates (0.48 ns) before the bottom plates (1.2 ns), which keeps the switches' signal-dependent charge: 1.4 to 1.9% gain error and 0.17 to 0.21% of full scale INL over the range-1 span.
      - high
-     - not checked yet against the switch netlist; the inl bench's compression at the slow corners lies between OUT1 and the ADC and may be this
-     - inl at ss_hot and ss_cold, listed
+     - none: the top plates are the VREF side, so opening them first is bottom-plate sampling and the top-plate charge is fixed before the bottom-plate switches open; the opposite order doubles the error
+     - scratch inl runs with internal nodes at tt: range-1 INL 0.80% as built and 1.51% with the bottom plates opening first, held gain per pC 8% high (schematic gain core)
    * - N4
      - RESET is asserted at 1.6 ns while bank Y is still on the buffer until 1.7 ns, so the selected capacitor is rewritten to the park level and pulls about 39 mV from its filter when it tracks again, leaving 4 mV (2.3 to 5.9 mV with R and C low or high) at the next sample of an automatic range change.
      - medium
-     - not made yet: bank Y leaves the buffer before RESET
-     - channel range_errors and charge_error_pct; listed
+     - the flip window closes one delay earlier and RESET starts one delay later, so bank Y leaves the buffer at 1.29 to 1.55 ns and RESET is asserted at 1.96 to 2.01 ns (Buffer reset while bank Y is still flipped)
+     - phases from a scratch copy of the settle bench at tt; channel range_errors 0 at every corner and charge_error_pct 4.67% at tt, settle 0.028 to 0.099% (extracted gain core for channel, single runs after the change)
    * - N5
      - The flip at 3.95 ns and 0.1% at 19 ns are 15.05 ns apart, and 16.5 ns from the valid selects.
      - medium
