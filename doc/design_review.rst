@@ -18,8 +18,8 @@ Findings on the first plan
    * - R1
      - Source-follower class-AB output cannot sink 80 uA at PRE = 0.40 V, nor reach 1.20 V, at 1.71 V.
      - high
-     - push-pull output devices are common-source, only the bias loop is source-coupled
-     - preamp_loop 75.2 to 76.7 deg; inl at ss_cold 5.58%, not met and listed
+     - both output devices are common-source, a 0.8 mA PMOS source on a gate filtered to VDD and an NMOS pull-down that carries the Miller capacitors, so no source follower sits in the output (class A, see L2)
+     - preamp_lin, PRE reaches 1.07 V at ss_hot and ss_cold for 4 pC (extracted gain core), preamp_loop 69.4 to 72.6 deg (CI sign-off run, extracted gain core) and MNO 0.21 V above V_DSAT at the baseline at ss_cold (Headroom at ss_cold)
    * - R2
      - The ADC sampled OUT on the edge that reset the buffer, so OUT had no hold time.
      - high
@@ -166,8 +166,8 @@ The first channel was read as netlists and waveforms after it landed, and the fr
    * - L2
      - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
      - medium
-     - not fixed: a class-AB output built in a scratch netlist either lost the supply rejection (0.043 of VDD at PRE) or compressed 4 pC by 1.8% (Preamp class-AB output and supply note)
-     - preamp_supply 0.0018 to 0.0081 of VDD at OUT9; listed in signoff/pending
+     - not fixed. Two class-AB outputs with a floating pair were built in scratch netlists. The second, with long floating devices and a cascoded PMOS, took less of the supply at OUT9 than the class A at every corner on the extracted core, but more at PRE and, on the schematic, more at OUT9 at ss_cold (0.0026 against 0.0017), and its 4 pC deviation was further from proportional at every corner (-0.48 to +0.21% against -0.16 to +0.36%, schematic) (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair)
+     - preamp_supply 0.0021 to 0.0047 of VDD at PRE and 0.0144 to 0.0184 at OUT9 over the four corners (extracted gain core), listed as pending
    * - L3
      - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.
      - medium
