@@ -166,7 +166,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
    * - L2
      - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
      - medium
-     - not fixed. Two class-AB outputs with a floating pair were built in scratch netlists. The second, with long floating devices and a cascoded PMOS, took less of the supply at OUT9 than the class A at every corner on the extracted core, but more at PRE and, on the schematic, more at OUT9 at ss_cold (0.0026 against 0.0017), and its 4 pC deviation was further from proportional at every corner (-0.48 to +0.21% against -0.16 to +0.36%, schematic) (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair)
+     - not fixed. A class-AB output with a floating pair, 2 um floating devices and a cascoded PMOS was drawn in the schematic. At the four sign-off corners it kept every met row that it was run on (preamp_linearity -0.46 to +0.24%, preamp_stability 71.3 to 73.5 deg, enc 3628 to 4324 e, extracted gain core) and took less of the supply at OUT9 (0.0131 to 0.0141 of VDD), but more at PRE (0.0026 to 0.0058). At the crossing ff_hot_low its 4 pC deviation was -1.43% against +0.42% for the class A, so it was taken back (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair, Preamp class-AB output at the crossing corners)
      - preamp_supply 0.0021 to 0.0047 of VDD at PRE and 0.0144 to 0.0184 at OUT9 over the four corners (extracted gain core), listed as pending
    * - L3
      - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.

@@ -139,6 +139,6 @@ with the class A on the same benches.
 OUT9 takes less of the supply at every corner on the extracted core. PRE takes more at every corner on
 the extracted core and at three corners on the schematic, OUT9 on the schematic core takes more at
 ss_cold, and the deviation is larger at every corner. A higher quiescent current lowered the ss_cold coupling at PRE (0.0036 at 0.66 mA, schematic)
-but moved the tt deviation to -0.59%. The output therefore stays class A. Long floating devices and
-the PMOS cascode are the parts that a later class-AB attempt should keep, and the ENC, pkratio and
-aggressor benches were not run on any of these versions.
+but moved the tt deviation to -0.59%. Long floating devices and the PMOS cascode are the parts that
+a later class-AB attempt should keep. The best version was then drawn in the schematic and run on
+every bench, and the note Preamp class-AB output at the crossing corners gives why it was taken back.
