@@ -53,7 +53,9 @@ from the extracted gain core with the preamp from its schematic.
      - 0.0026 (0.0021)
      - 0.0141 (0.0184)
 
-The baseline, servo_stability and bias_startup figures did not move.
+The baseline, servo_stability and bias_startup figures did not move. At tt the channel bench gave
+channel_charge 3.10% (4.43%), channel_ranges 0 and power 18.76 mW (19.26 mW), and the aggressor
+bench 7365 e (7375 e).
 
 At the crossing corners the figures come from the preamp_lin bench through the crossing
 configuration, with the extracted gain core.
