@@ -5,10 +5,10 @@ The best floating-pair output of the scratch netlists was drawn into the preamp 
 netlist equal to the scratch one: a 1000 um low-threshold PMOS at 0.48 mA under a 600 um cascode on
 PBC, a 200 um NMOS at 0.56 mA on GN with both Miller capacitors, 2 um floating devices carrying the
 90 uA of MPT, their gates from two-diode copies fed with 20 uA through 200 kohm, and 20 pF from GP to
-VDD. At the four sign-off corners it kept every met row that it was run on, but at two crossing corners of
-the specification's ranges its 4 pC PRE peak fell more than 0.9% below four times the 1 pC peak, at
-ff_hot_low where the class A meets the preamp_linearity limit. The schematic therefore keeps the
-class-A output.
+VDD. At the four sign-off corners it kept every met row that it was run on. At two crossing corners
+of the specification's ranges its 4 pC PRE peak fell more than 0.9% below four times the 1 pC peak,
+and one of them is ff_hot_low, where the class A meets the preamp_linearity limit. The schematic
+therefore keeps the class-A output.
 
 At the sign-off corners the class-AB figures were these, with the class A of the CI sign-off run
 in parentheses (the supply coupling of the class A from preamp_supply runs of its netlist). All come
