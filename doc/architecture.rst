@@ -140,10 +140,10 @@ The top plate of each hold capacitor is its VREF side and the bottom plate its f
      - bank X top plates open (the sampling instant)
    * - 1.19 to 1.24 ns
      - bank X bottom plates open
-   * - 1.29 to 1.55 ns
-     - bank Y leaves the buffer
-   * - 1.96 to 2.01 ns
+   * - 1.60 to 1.64 ns
      - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
+   * - 1.72 to 1.98 ns
+     - bank Y leaves the buffer, after RESET: review case N4 is open (Buffer reset while bank Y is still flipped)
    * - 2.20 to 2.29 ns
      - clk_decide registers the range and the selects, which are valid at 2.48 ns
    * - 2.50 to 2.58 ns

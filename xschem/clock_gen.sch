@@ -72,9 +72,9 @@ C {lab_pin.sym} 260 200 0 0 {name=l19 sig_type=std_logic lab=DELAY7}
 C {lab_pin.sym} 340 200 0 0 {name=l20 sig_type=std_logic lab=DELAY8}
 T {about 3.36 ns at tt} 340 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 600 200 0 0 {name=xdelay12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 560 200 0 0 {name=l21 sig_type=std_logic lab=DELAY4}
+C {lab_pin.sym} 560 200 0 0 {name=l21 sig_type=std_logic lab=DELAY3}
 C {lab_pin.sym} 640 200 0 0 {name=l22 sig_type=std_logic lab=DELAY12}
-T {reset on two delays after the flip window closes} 640 240 0 0 0.2 0.2 {}
+T {reset on after the flip is off} 640 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 900 200 0 0 {name=xdelay30 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 200 0 0 {name=l23 sig_type=std_logic lab=DELAY8}
 C {lab_pin.sym} 940 200 0 0 {name=l24 sig_type=std_logic lab=DELAY30}
@@ -100,10 +100,10 @@ C {lab_pin.sym} -60 420 0 0 {name=l35 sig_type=std_logic lab=DELAY30_N}
 C {lab_pin.sym} 60 400 0 0 {name=l36 sig_type=std_logic lab=BOTTOM_ENABLE}
 T {bottom plates open one delay after the top plates} 40 440 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_1.sym} 300 400 0 0 {name=xflip_window VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 240 380 0 0 {name=l37 sig_type=std_logic lab=DELAY2}
+C {lab_pin.sym} 240 380 0 0 {name=l37 sig_type=std_logic lab=DELAY3}
 C {lab_pin.sym} 240 420 0 0 {name=l38 sig_type=std_logic lab=DELAY30_N}
 C {lab_pin.sym} 360 400 0 0 {name=l39 sig_type=std_logic lab=FLIP_ENABLE}
-T {low from 0.9 ns until the flip, so bank Y leaves the buffer before the reset} 340 440 0 0 0.2 0.2 {}
+T {low from 1 ns until the flip} 340 440 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 600 400 0 0 {name=xreset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 540 380 0 0 {name=l40 sig_type=std_logic lab=DELAY12}
 C {lab_pin.sym} 540 420 0 0 {name=l41 sig_type=std_logic lab=DELAY8_N}

@@ -61,3 +61,8 @@ The scratch deck with internal nodes splits the compression as before (tt, schem
      - 0.65%
 
 Two shares now lead, and neither lies in the gain stages. PRE peaks 2.4 ns later at 4 pC than at 1.2 pC and A1 3.25 ns later, because the preamp's slow loop (review case N1) lets a large charge rise more slowly. The bench samples every charge 63 ns after it, about 6 ns past the peak of A1, where the same pulse 3.25 ns later would read 2.0% lower. The wider large pulse gives part of that back, which leaves -0.81%. This share changes sign with the sampling phase, which one phase cannot show (review case N2). The bench's ADC is a transmission gate onto 2 pF whose charge on opening adds 6.8 mV to OUT near the 1.16 V baseline and less as OUT falls, so the word swing is 2.1% larger than OUT at 1.2 pC and 1.5% at 4 pC. That share belongs to the bench's model of the ADC and not to the channel. Without these two shares the compression at tt would be about 0.7%, which at the ratio of INL to compression in these runs (0.3) is about 0.2% INL, by estimate.
+
+Afterwards
+----------
+
+The clock change of attempt 5 (flip window from DELAY2, RESET from DELAY4) was taken back, because it took hold_gain to -0.201% at tt against -0.2% (Buffer reset while bank Y is still flipped). The 66 pF on V_X3 stays. With the old clock and the V_X3 capacitor, the inl bench gave 0.687% at tt at the sign-off phase (make inl-phases on a scratch tree, extracted gain core, 0.687, 0.141, 0.118, 0.197 and 0.486% at phases 0, 5, 10, 15 and 20 ns); attempt 7 follows the phase dependence.
