@@ -166,7 +166,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
    * - L2
      - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
      - medium
-     - not fixed. A class-AB output with a floating pair, 2 um floating devices and a cascoded PMOS was drawn in the schematic. At the four sign-off corners it kept every met row that it was run on (preamp_linearity -0.46 to +0.24%, preamp_stability 71.3 to 73.5 deg, enc 3628 to 4324 e, extracted gain core) and took less of the supply at OUT9 (0.0131 to 0.0141 of VDD), but more at PRE (0.0026 to 0.0058). At the crossing ff_hot_low its 4 pC deviation was -1.43% against +0.42% for the class A, so it was taken back (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair, Preamp class-AB output at the crossing corners)
+     - not fixed. A class-AB output with a floating pair, 2 um floating devices and a cascoded PMOS was drawn in the schematic. At the four sign-off corners it kept every met row that it was run on (preamp_linearity -0.46 to +0.24%, preamp_stability 71.3 to 73.5 deg, enc 3628 to 4324 e, extracted gain core) and took less of the supply at OUT9 (0.0131 to 0.0141 of VDD), but more at PRE (0.0026 to 0.0058). At the crossing ff_hot_low its 4 pC deviation was -1.43% against +0.42% for the class A, and its later peak raised the worst-phase range-1 INL at tt from 0.687 to 0.795% (make inl-phases, extracted gain core), so it was taken back (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair, Preamp class-AB output at the crossing corners)
      - preamp_supply 0.0021 to 0.0047 of VDD at PRE and 0.0144 to 0.0184 at OUT9 over the four corners (extracted gain core), listed as pending
    * - L3
      - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.
@@ -201,13 +201,13 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
    * - N1
      - Two equal closed-loop poles at Rf Cf / 2 leave a loop gain of about 2 at 1/tau, so the input device's own curve reaches PRE. At 4 pC its current falls from 3.3 to 1.25 mA and range-1 INL is 0.32% at the peak phase and 0.77% 12.5 ns before it (model at gm/I_D of 12).
      - high
-     - not made yet: close the preamp loop near 50 MHz and form the second 40 ns pole outside it
-     - inl, not met and listed
+     - not made: the fast loop needs Rf Cf of 41.5 ns, and half Cf or half Rf breaks the PRE swing or ENC; a narrower input device at the same current removed the peak-time shift but raised ENC at tt to 4443 e (Range-1 INL, attempt 7; Preamplifier linearity and pulse shape, Peak time and sampling phase)
+     - inl, not met and listed; scratch inl runs at five phases and enc runs at tt
    * - N2
      - The inl bench samples at one phase, and the error moves from 0.02 to 0.77% across the period, so one phase can pass a failing design.
      - medium
-     - not made yet: charges at five phases, worst reported
-     - listed in signoff/pending
+     - the inl bench takes the phase of its charges as a parameter, and make inl-phases runs five phases 5 ns apart and reports the worst; the sign-off row runs phase 0, the worst of the five at tt
+     - make inl-phases at tt on the extracted gain core: 0.687, 0.141, 0.118, 0.197 and 0.486%; other corners not run at five phases (listed in signoff/pending)
    * - N3
      - The timing table opens the top plates (0.48 ns) before the bottom plates (1.2 ns), which keeps the switches' signal-dependent charge: 1.4 to 1.9% gain error and 0.17 to 0.21% of full scale INL over the range-1 span.
      - high

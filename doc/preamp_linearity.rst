@@ -176,6 +176,47 @@ phase. At ss_hot and ss_cold the 4 pC point reads 12% and 10% below the 3 pC gai
 is only 1.4% below four times its 1 pC peak there, so the range-1 sample is clipped between OUT1 and
 the ADC.
 
+Peak time and sampling phase
+----------------------------
+
+The 4 pC peak of PRE stays within 0.4% of four times the 1 pC peak at every corner, but it comes
+1.8 to 3.8 ns later (table above). During the rise the 73 mV step at IN takes the input device from
+3.3 mA to about 1.25 mA. The closed-loop poles sit at wu = gm / (4 Cc), so while gm is low the loop is
+slower and a large pulse rises later. A scratch run with the gain core replaced by linear resistor
+loads moved the PRE peak by 3.9 ns, so the shift is the preamplifier's own.
+
+At 40 MS/s the channel takes one sample of each pulse near its peak, and a later peak changes that
+sample by the slope of the pulse at the sampling instant. The error is therefore a function of the
+phase of the charge against the clock. The inl bench puts every charge at one phase; make inl-phases
+runs it at five phases 5 ns apart (tt, extracted gain core, scratch tree of the design as signed off):
+
+.. list-table:: range-1 INL against the phase of the charges
+   :header-rows: 1
+
+   * - Phase of the charges
+     - 0 ns (sign-off)
+     - 5 ns
+     - 10 ns
+     - 15 ns
+     - 20 ns
+   * - class-A output (as built)
+     - 0.687%
+     - 0.141%
+     - 0.118%
+     - 0.197%
+     - 0.486%
+   * - class-AB output (Preamp class-AB output at the crossing corners)
+     - 0.657%
+     - 0.057%
+     - 0.306%
+     - 0.476%
+     - 0.795%
+
+Three of the five phases meet the 0.3% row with the class-A output, and the sign-off phase is the
+worst of the five at tt. A photodetector's charge comes at any phase, so the worst phase is the
+figure that counts. The shift follows the ratio of the IN step to the input device's overdrive, and
+each way to raise the overdrive moved another binding row past its limit (Range-1 INL, attempt 7).
+
 Pulse tail
 ----------
 

@@ -34,6 +34,16 @@ Figures
      - 0.520, 0.515, 0.470, 0.419, 0.440%
      - 4443 e
      - 74.4 degrees
+   * - as built now, with the 66 pF on V_X3 and the buffer of aggressor attempt 6
+     - 2.7 ns
+     - 0.687, 0.141, 0.118, 0.197, 0.486%
+     - 3773 e
+     - not run again
+   * - class-AB output of Preamp class-AB output at the crossing corners, same tree
+     - 4.1 ns
+     - 0.657, 0.057, 0.306, 0.476, 0.795%
+     - 3859 e
+     - 72.6 degrees
    * - 340 um input device at twice the current (MP0 780 um)
      - -0.5 ns
      - not run
@@ -47,7 +57,9 @@ Why the row stays out of reach with this preamplifier
 
 The peak-time shift follows the ratio of the IN step to the input device's overdrive. The IN step is Q / (Cdet + Cf) whatever the loop does (Preamplifier linearity and pulse shape, Input swing). Cutting the shift means more overdrive, which costs either width and so noise (ENC is already the binding row at ss_hot), or current and so headroom in the fold and the mirror (preamp_linearity). A fast loop with the shape formed by passive poles after it needs Rf Cf of 41.5 ns: halving Cf doubles the inner swing beyond 0.8 V at PRE, and halving Rf doubles its parallel noise (about 4035 e at tt by the enc bench on a scratch netlist). Each route moves another binding row past its limit. The remaining shares at tt are in attempt 6: the bench ADC switch takes 0.6% of the compression, which is the bench's model of the ADC and not the product.
 
+The class-AB output, whose 4 pC peak comes 4.1 ns late against 2.7 ns for the class A, moves the worst phase from 0.687 to 0.795%, so it does not help this row either.
+
 Run
 ---
 
-Scratch copies of the schematic netlists with the inl bench at five phases (make inl-phases on a scratch tree), tt, extracted gain core, and the enc and preamp_loop benches at tt, schematic front end.
+The ENC and phase margin of the first row come from the CI sign-off run, the ENC of the third row from ENC attempt 5, and the ENC and margin of the fourth row from the class-AB runs at the sign-off corners (Preamp class-AB output at the crossing corners). The rest come from scratch copies of the schematic netlists with the inl bench at five phases (make inl-phases on a scratch tree), tt, extracted gain core, and the enc and preamp_loop benches at tt, schematic front end.

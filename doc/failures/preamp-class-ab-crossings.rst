@@ -106,3 +106,12 @@ their typical value.
 A later class-AB output must hold the 4 pC rise at the fast passive corners, for example with a
 floating-pair current that scales with the output's peak demand, and give MPSB room at
 ss_hot_rc_low.
+
+Sampling phase
+--------------
+
+The same class-AB schematic was run through make inl-phases on a scratch tree of the design as
+signed off (tt, extracted gain core). Its range-1 INL at the five phases was 0.657, 0.057, 0.306,
+0.476 and 0.795%, against 0.687, 0.141, 0.118, 0.197 and 0.486% for the class A on the same tree.
+The later peak of the class-AB output raises the worst phase from 0.687 to 0.795%, which is the
+second reason the class A stays.
