@@ -182,13 +182,13 @@ The startup, buffer_loop and settle benches and the operating-point deck of the 
      - Figure
    * - ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - hold_gain
-     - -0.40 %
+     - -0.358 %
    * - ff_hot_low
      - bandgap amplifier tail MGT, VREF amplifier tail MNT
      - -0.089 V, -0.028 V
    * - ss_hot_rc_low (ss, 1.71 V, 85 C, R and C low)
      - hold_gain (settle without the KLU solver)
-     - -0.22 %
+     - -0.228 %
    * - ss_hot_rc_low
      - bandgap amplifier tail MGT, VREF amplifier tail MNT
      - -0.16 V, -0.11 V
@@ -196,6 +196,6 @@ The startup, buffer_loop and settle benches and the operating-point deck of the 
      - none of the rows
      -
 
-Both amplifier tails fall into triode at 85 C, but V_X1 stays at 0.753 V (ff_hot_low) and 0.755 V (ss_hot_rc_low). bias_startup, buffer_stability and settling hold at all three crossings. With the KLU solver the settle bench stopped at ss_hot_rc_low with a time step too small on the bandgap pnp, so the settle deck uses the default solver.
+The hold_gain figures come from the settle bench through tools/crossings.toml on the design as signed off (buffer of aggressor attempt 6, clock with the flip window and RESET from DELAY3); ff_cold_rc_high gave -0.070 %. Both amplifier tails fall into triode at 85 C, but V_X1 stays at 0.753 V (ff_hot_low) and 0.755 V (ss_hot_rc_low). bias_startup, buffer_stability and settling hold at all three crossings. With the KLU solver the settle bench stopped at ss_hot_rc_low with a time step too small on the bandgap pnp, so the settle deck uses the default solver.
 
 The comparators' input pairs were not extracted at ss_cold. The comparator decides within 0.6 to 0.7 ns for 1 to 3 mV at ss_cold in a hand-run deck of its own.
