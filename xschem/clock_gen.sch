@@ -115,7 +115,7 @@ C {sky130_stdcells/nand2_1.sym} 1200 400 0 0 {name=xtop_a VGND=VSS VNB=VSS VPB=V
 C {lab_pin.sym} 1140 380 0 0 {name=l45 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1140 420 0 0 {name=l46 sig_type=std_logic lab=TRACK_ENABLE}
 C {lab_pin.sym} 1260 400 0 0 {name=l47 sig_type=std_logic lab=TOP_A_N}
-C {sky130_stdcells/inv_2.sym} 1500 400 0 0 {name=xdrive_top_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1500 400 0 0 {name=xdrive_top_a VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 400 0 0 {name=l48 sig_type=std_logic lab=TOP_A_N}
 C {lab_pin.sym} 1540 400 0 0 {name=l49 sig_type=std_logic lab=TOP_A}
 C {sky130_stdcells/and2_1.sym} 1800 400 0 0 {name=xbottom_a VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -126,7 +126,7 @@ C {sky130_stdcells/nand2_1.sym} 2100 400 0 0 {name=xtop_b VGND=VSS VNB=VSS VPB=V
 C {lab_pin.sym} 2040 380 0 0 {name=l53 sig_type=std_logic lab=BANK_N}
 C {lab_pin.sym} 2040 420 0 0 {name=l54 sig_type=std_logic lab=TRACK_ENABLE}
 C {lab_pin.sym} 2160 400 0 0 {name=l55 sig_type=std_logic lab=TOP_B_N}
-C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xdrive_top_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 0 600 0 0 {name=xdrive_top_b VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 600 0 0 {name=l56 sig_type=std_logic lab=TOP_B_N}
 C {lab_pin.sym} 40 600 0 0 {name=l57 sig_type=std_logic lab=TOP_B}
 C {sky130_stdcells/and2_1.sym} 300 600 0 0 {name=xbottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -138,7 +138,7 @@ C {lab_pin.sym} 540 560 0 0 {name=l61 sig_type=std_logic lab=BANK_N}
 C {lab_pin.sym} 540 600 0 0 {name=l62 sig_type=std_logic lab=SEL9}
 C {lab_pin.sym} 540 640 0 0 {name=l63 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 660 600 0 0 {name=l64 sig_type=std_logic lab=FLIP_A9_N}
-C {sky130_stdcells/inv_2.sym} 900 600 0 0 {name=xdrive_flip_a9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 900 600 0 0 {name=xdrive_flip_a9 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 600 0 0 {name=l65 sig_type=std_logic lab=FLIP_A9_N}
 C {lab_pin.sym} 940 600 0 0 {name=l66 sig_type=std_logic lab=FLIP_A9}
 C {sky130_stdcells/nand3_1.sym} 1200 600 0 0 {name=xflip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1140 560 0 0 {name=l67 sig_type=std_logic lab=BANK_N}
 C {lab_pin.sym} 1140 600 0 0 {name=l68 sig_type=std_logic lab=SEL3}
 C {lab_pin.sym} 1140 640 0 0 {name=l69 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 1260 600 0 0 {name=l70 sig_type=std_logic lab=FLIP_A3_N}
-C {sky130_stdcells/inv_2.sym} 1500 600 0 0 {name=xdrive_flip_a3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1500 600 0 0 {name=xdrive_flip_a3 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 600 0 0 {name=l71 sig_type=std_logic lab=FLIP_A3_N}
 C {lab_pin.sym} 1540 600 0 0 {name=l72 sig_type=std_logic lab=FLIP_A3}
 C {sky130_stdcells/nand3_1.sym} 1800 600 0 0 {name=xflip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1740 560 0 0 {name=l73 sig_type=std_logic lab=BANK_N}
 C {lab_pin.sym} 1740 600 0 0 {name=l74 sig_type=std_logic lab=SEL1}
 C {lab_pin.sym} 1740 640 0 0 {name=l75 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 1860 600 0 0 {name=l76 sig_type=std_logic lab=FLIP_A1_N}
-C {sky130_stdcells/inv_2.sym} 2100 600 0 0 {name=xdrive_flip_a1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 2100 600 0 0 {name=xdrive_flip_a1 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2060 600 0 0 {name=l77 sig_type=std_logic lab=FLIP_A1_N}
 C {lab_pin.sym} 2140 600 0 0 {name=l78 sig_type=std_logic lab=FLIP_A1}
 C {sky130_stdcells/nand3_1.sym} 0 800 0 0 {name=xflip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -162,7 +162,7 @@ C {lab_pin.sym} -60 760 0 0 {name=l79 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} -60 800 0 0 {name=l80 sig_type=std_logic lab=SEL9}
 C {lab_pin.sym} -60 840 0 0 {name=l81 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 60 800 0 0 {name=l82 sig_type=std_logic lab=FLIP_B9_N}
-C {sky130_stdcells/inv_2.sym} 300 800 0 0 {name=xdrive_flip_b9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 300 800 0 0 {name=xdrive_flip_b9 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 260 800 0 0 {name=l83 sig_type=std_logic lab=FLIP_B9_N}
 C {lab_pin.sym} 340 800 0 0 {name=l84 sig_type=std_logic lab=FLIP_B9}
 C {sky130_stdcells/nand3_1.sym} 600 800 0 0 {name=xflip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -170,7 +170,7 @@ C {lab_pin.sym} 540 760 0 0 {name=l85 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 540 800 0 0 {name=l86 sig_type=std_logic lab=SEL3}
 C {lab_pin.sym} 540 840 0 0 {name=l87 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 660 800 0 0 {name=l88 sig_type=std_logic lab=FLIP_B3_N}
-C {sky130_stdcells/inv_2.sym} 900 800 0 0 {name=xdrive_flip_b3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 900 800 0 0 {name=xdrive_flip_b3 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 800 0 0 {name=l89 sig_type=std_logic lab=FLIP_B3_N}
 C {lab_pin.sym} 940 800 0 0 {name=l90 sig_type=std_logic lab=FLIP_B3}
 C {sky130_stdcells/nand3_1.sym} 1200 800 0 0 {name=xflip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -178,13 +178,13 @@ C {lab_pin.sym} 1140 760 0 0 {name=l91 sig_type=std_logic lab=BANK}
 C {lab_pin.sym} 1140 800 0 0 {name=l92 sig_type=std_logic lab=SEL1}
 C {lab_pin.sym} 1140 840 0 0 {name=l93 sig_type=std_logic lab=FLIP_ENABLE}
 C {lab_pin.sym} 1260 800 0 0 {name=l94 sig_type=std_logic lab=FLIP_B1_N}
-C {sky130_stdcells/inv_2.sym} 1500 800 0 0 {name=xdrive_flip_b1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1500 800 0 0 {name=xdrive_flip_b1 VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 800 0 0 {name=l95 sig_type=std_logic lab=FLIP_B1_N}
 C {lab_pin.sym} 1540 800 0 0 {name=l96 sig_type=std_logic lab=FLIP_B1}
-C {sky130_stdcells/inv_2.sym} 1800 800 0 0 {name=xdrive_reset_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 1800 800 0 0 {name=xdrive_reset_n VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1760 800 0 0 {name=l97 sig_type=std_logic lab=RESET_I}
 C {lab_pin.sym} 1840 800 0 0 {name=l98 sig_type=std_logic lab=RESET_N}
-C {sky130_stdcells/inv_2.sym} 2100 800 0 0 {name=xdrive_reset VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/inv_2.sym} 2100 800 0 0 {name=xdrive_reset VGND=VSS VNB=VSS VPB=VSW VPWR=VSW prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2060 800 0 0 {name=l99 sig_type=std_logic lab=RESET_N}
 C {lab_pin.sym} 2140 800 0 0 {name=l100 sig_type=std_logic lab=RESET}
 C {sky130_stdcells/inv_2.sym} 0 1000 0 0 {name=xdrive_bottom_a_n VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -199,3 +199,12 @@ C {lab_pin.sym} 640 1000 0 0 {name=l106 sig_type=std_logic lab=BOTTOM_B_N}
 C {sky130_stdcells/inv_2.sym} 900 1000 0 0 {name=xdrive_bottom_b VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 1000 0 0 {name=l107 sig_type=std_logic lab=BOTTOM_B_N}
 C {lab_pin.sym} 940 1000 0 0 {name=l108 sig_type=std_logic lab=BOTTOM_B}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 1400 0 0 {name=RSW L=1.3 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 1370 0 0 {name=l_RSW_P sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 0 1430 0 0 {name=l_RSW_M sig_type=std_logic lab=VSW}
+C {lab_pin.sym} -20 1400 0 0 {name=l_RSW_B sig_type=std_logic lab=VSS}
+T {2 kohm} 40 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 1400 0 0 {name=CSW model=cap_mim_m3_1 W=30 L=30 MF=28 spiceprefix=X}
+C {lab_pin.sym} 400 1370 0 0 {name=l_CSW_c0 sig_type=std_logic lab=VSW}
+C {lab_pin.sym} 400 1430 0 0 {name=l_CSW_c1 sig_type=std_logic lab=VSS}
+T {50 pF, 100 ns with RSW, so the top, flip and reset gates do not follow the supply} 440 1440 0 0 0.2 0.2 {}
