@@ -18,6 +18,7 @@ These cuts are kept in the design:
 - The wells of all track-and-hold switches sit on a node filtered from VDD by 110 kohm and 3.6 pF.
 - The ladder is fed by half the branch current of a current-mode bandgap (pnp 1 : 8), whose resistors are the ladder's own units, so every tap is a fixed voltage. This closes the pedestal path (below). For the 37 MHz square itself the taps were already quiet behind their filters.
 - The VREF follower is 400 um at 0.35 um instead of 200 um at 0.15 um. Its drain conductance had carried the square onto VREF, and an AC run of the bias cell (schematic) gives |VREF/VDD| at 37 MHz of -36 to -40 dB over the four corners against -24 to -28 dB before. A 0.5 um follower gave -40 dB but cost hold gain at the hot low-supply crossing (design failure note "VREF follower length").
+- The final drivers of the top, flip and reset switches run from a rail (VSW) filtered from VDD by 2 kohm and 50 pF, so their gate swing and channel charge no longer follow the square. The bottom-plate drivers stay on VDD, because on the rail they took hold_gain past -0.2 % (Supply aggressor, attempt 7).
 - In the output buffer, 75 fF from VDD to the output stage gate. A supply edge injects the drain and gate-drain charge of the output source into OUT, and the same edge now lifts the output stage gate by the amount that sinks it. The tail gate has 10 pF to VDD, so the tail current holds through the edges.
 
 The buffer alone was measured in transient in the buffer_loop circuit, with the 20 mV square on its supply, the loop closed through the flipped hold capacitor and OUT at 1.16 V (scratch deck, schematic). The peak deviation at the ADC capacitor is:
@@ -46,7 +47,7 @@ Before the cuts, the output source, its diode and bypass gave 1.10 mV of the 1.1
 Three more cuts each lowered their path, but were taken out again because the output buffer's hold gain at ff_cold fell below -0.2 % with them (design failure note "Hold gain with a fixed VREF"):
 
 - VREF from the bandgap ladder with a cascode on its follower, gate filtered to VSS. An AC run of the bias cell gave |VREF/VDD| = -45 dB at 37 MHz at tt, against -26 dB with the plain follower (schematic).
-- The top, flip and reset drivers on a rail filtered from VDD by 2 kohm and 50 pF.
+- The top, flip and reset drivers on a rail filtered from VDD by 2 kohm and 50 pF (back in the design since attempt 7, with the buffer of attempt 6).
 - 14 pF instead of 1.8 pF from the buffer's output source gate to VDD. The closed-loop supply gain of the buffer at 37 MHz fell from -28 to -34.5 dB at tt (AC run of the buffer in the buffer_loop circuit, schematic), but the gate then recovered more slowly from each output step. A PMOS cascode on the output source did not improve the supply gain, because the drain and gate-drain capacitance of the source still inject into the output.
 
 Measurement
@@ -103,7 +104,7 @@ The aggressor bench gives these figures against the 3000 e of the row (signoff s
      - 6008
      - 7813
 
-The row stays unmet, and the paths left are mostly outside the output buffer and the references. At tt the cuts took 0.53 mV off the buffer's own peak and 10 dB off VREF, and the bench figure fell by 1668 e, or 0.43 mV. What is left, 1.48 mV at tt, is about twice the 0.78 mV of the row. The share runs above put the switch drivers at 0.63 to 0.94 mV and the switch wells at 0.63 mV, each close to the whole row, and both paths are in the track-and-hold and its drivers. The filtered driver rail of the fourth attempt would close the largest of them. It belongs to the switch drivers, and it cost 0.007 to 0.01 % of hold gain at ff_cold, which the buffer now has to spare (-0.163 % against -0.2 %).
+The row stays unmet, and the paths left are mostly outside the output buffer and the references. At tt the cuts took 0.53 mV off the buffer's own peak and 10 dB off VREF, and the bench figure fell by 1668 e, or 0.43 mV. What is left, 1.48 mV at tt, is about twice the 0.78 mV of the row. The share runs above put the switch drivers at 0.63 to 0.94 mV and the switch wells at 0.63 mV, each close to the whole row, and both paths are in the track-and-hold and its drivers. The filtered driver rail of the fourth attempt then came back for the top, flip and reset drivers, and the aggressor bench gave 4197, 4473, 4187 and 4328 e at tt, ss_hot, ss_cold and ff_cold (extracted gain core), with hold_gain at -0.197 % at ff_cold (Supply aggressor, attempt 7). What is left, about 1.1 mV at OUT, is still 1.4 times the row.
 
 Pedestals against supply
 ------------------------

@@ -64,7 +64,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS SUM BUF VREF IB RESET RESET_N
      - 2 mA
    * - clock_gen
-     - phases and switch drivers from the kit's standard cells
+     - phases and switch drivers from the kit's standard cells; the top, flip and reset drivers run from a rail filtered from VDD by 2 kohm and 50 pF
      - VDD VSS CLK BANK SEL9 SEL3 SEL1, phases
      - 0.5 mA
    * - range_select
