@@ -132,20 +132,20 @@ C {lab_pin.sym} 620 230 0 0 {name=l36 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 580 200 0 0 {name=l37 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 620 170 0 0 {name=l38 sig_type=std_logic lab=SOURCE1}
 C {lab_pin.sym} 620 200 0 0 {name=l39 sig_type=std_logic lab=SOURCE1}
-T {input pair, 0.5 um for a first-stage gain near 15} 640 240 0 0 0.2 0.2 {}
+T {input pair, 0.5 um, first-stage gain near 27 at tt with the cascode} 640 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 200 0 0 {name=M2
-W=120
+W=144
 L=0.5
 nf=16
 mult=1
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 920 230 0 0 {name=l40 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} 920 230 0 0 {name=l40 sig_type=std_logic lab=DRAIN2}
 C {lab_pin.sym} 880 200 0 0 {name=l41 sig_type=std_logic lab=VREF_FILTERED}
 C {lab_pin.sym} 920 170 0 0 {name=l42 sig_type=std_logic lab=SOURCE2}
 C {lab_pin.sym} 920 200 0 0 {name=l43 sig_type=std_logic lab=SOURCE2}
-T {input pair} 940 240 0 0 0.2 0.2 {}
+T {input pair, 1.2 times as wide as M1 against the offset that its lower drain voltage under the cascode leaves} 940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 1200 200 0 0 {name=R1
 L=2.6
 model=res_high_po_1p41
@@ -206,7 +206,7 @@ T {output stage} 40 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 400 0 0 {name=CC model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 370 0 0 {name=l62 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 300 430 0 0 {name=l63 sig_type=std_logic lab=BUF}
-T {Miller capacitor, 66 deg at tt} 340 440 0 0 0.2 0.2 {}
+T {Miller capacitor, 64 deg at tt} 340 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 400 0 0 {name=MR1
 W=2
 L=0.15
@@ -274,3 +274,42 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CX model=cap_mim_m3_1 W=6 L=
 C {lab_pin.sym} 300 570 0 0 {name=l84 sig_type=std_logic lab=STAGE1}
 C {lab_pin.sym} 300 630 0 0 {name=l85 sig_type=std_logic lab=VDD}
 T {75 fF from VDD to the output stage gate, so the output stage sinks the charge that the output source injects at a supply edge} 340 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 800 0 0 {name=MC2
+W=80
+L=0.35
+nf=8
+mult=1
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 20 830 0 0 {name=l86 sig_type=std_logic lab=STAGE1}
+C {lab_pin.sym} -20 800 0 0 {name=l87 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 20 770 0 0 {name=l88 sig_type=std_logic lab=DRAIN2}
+C {lab_pin.sym} 20 800 0 0 {name=l89 sig_type=std_logic lab=DRAIN2}
+T {cascode on the output branch for about 6 dB more loop gain. The diode side has none, because there it held the drain of M1 up and cut M1 off while SUM kicks down at the flip} 40 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 300 800 0 0 {name=RCAS1
+L=44
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 300 770 0 0 {name=l90 sig_type=std_logic lab=VREF}
+C {lab_pin.sym} 300 830 0 0 {name=l91 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 280 800 0 0 {name=l92 sig_type=std_logic lab=VSS}
+T {cascode gate at 0.77 of VREF (0.55 to 0.61 V over the supply range), which leaves M2 and MC2 each more than 0.1 V above saturation at ss_cold} 340 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=RCAS2
+L=150
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 770 0 0 {name=l93 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 600 830 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 800 0 0 {name=l95 sig_type=std_logic lab=VSS}
+T {divider} 640 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 800 0 0 {name=CCAS model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 770 0 0 {name=l96 sig_type=std_logic lab=CASCODE}
+C {lab_pin.sym} 900 830 0 0 {name=l97 sig_type=std_logic lab=VSS}
+T {4 pF holds the cascode gate while DRAIN2 swings in a step} 940 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 800 0 0 {name=CIB model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 770 0 0 {name=l98 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 1200 830 0 0 {name=l99 sig_type=std_logic lab=VSS}
+T {0.8 pF filters the noise of the reference diode before MB5 and the output source, which was the largest share of the noise at BUF} 1240 840 0 0 0.2 0.2 {}
