@@ -48,8 +48,10 @@ let loop_phase = 180 / pi * cph(loop)
 meas ac crossover when loop_db=0
 meas ac phase_at_crossover find loop_phase when loop_db=0
 meas ac gain_low find loop_db at=100k
+* the first pole lies below 100 kHz, so the gain at 10 kHz is the one that sets the hold gain
+meas ac gain_dc find loop_db at=10k
 let margin = 180 + phase_at_crossover
-echo "loop gain $&gain_low dB at 100 kHz, crossover $&crossover Hz"
+echo "loop gain $&gain_dc dB at 10 kHz and $&gain_low dB at 100 kHz, crossover $&crossover Hz"
 echo "phase_margin_deg = $&margin"
 .endc
 .end
