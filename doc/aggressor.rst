@@ -104,7 +104,7 @@ The aggressor bench gives these figures against the 3000 e of the row (signoff s
      - 6008
      - 7813
 
-The row stays unmet, and the paths left are mostly outside the output buffer and the references. At tt the cuts took 0.53 mV off the buffer's own peak and 10 dB off VREF, and the bench figure fell by 1668 e, or 0.43 mV. What is left, 1.48 mV at tt, is about twice the 0.78 mV of the row. The share runs above put the switch drivers at 0.63 to 0.94 mV and the switch wells at 0.63 mV, each close to the whole row, and both paths are in the track-and-hold and its drivers. The filtered driver rail of the fourth attempt then came back for the top, flip and reset drivers, and the aggressor bench gave 4197, 4473, 4187 and 4328 e at tt, ss_hot, ss_cold and ff_cold (extracted gain core), with hold_gain at -0.197 % at ff_cold (Supply aggressor, attempt 7). What is left, about 1.1 mV at OUT, is still 1.4 times the row.
+The row stays unmet, and the paths left are mostly outside the output buffer and the references. At tt the cuts took 0.53 mV off the buffer's own peak and 10 dB off VREF, and the bench figure fell by 1668 e, or 0.43 mV. What is left, 1.48 mV at tt, is about twice the 0.78 mV of the row. The share runs above put the switch drivers at 0.63 to 0.94 mV and the switch wells at 0.63 mV, each close to the whole row, and both paths are in the track-and-hold and its drivers. The filtered driver rail of the fourth attempt then came back for the top, flip and reset drivers, and the aggressor bench gave 4197, 4473, 4187 and 4328 e at tt, ss_hot, ss_cold and ff_cold (extracted gain core), with hold_gain at -0.197 % at ff_cold (Supply aggressor, attempt 7). With the cascoded output buffer the bench gives 3912, 3941, 3781 and 4031 e, and hold_gain has 0.09 % of room at ff_cold. What is left, about 1.05 mV at OUT, is still 1.3 times the row.
 
 Pedestals against supply
 ------------------------

@@ -216,8 +216,8 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
    * - N4
      - RESET is asserted at 1.6 ns while bank Y is still on the buffer until 1.7 ns, so the selected capacitor is rewritten to the park level and pulls about 39 mV from its filter when it tracks again, leaving 4 mV (2.3 to 5.9 mV with R and C low or high) at the next sample of an automatic range change.
      - medium
-     - not mended: closing the flip window one delay earlier and starting RESET one delay later removed the overlap but took hold_gain to -0.201% at tt against -0.2%, because the buffer's 56 dB loop gain leaves no room; the timing was taken back (Buffer reset while bank Y is still flipped)
-     - phases and hold gain from a scratch copy of the settle bench and the settle bench at four corners, buffer_loop at four corners (schematic); listed in signoff/pending
+     - not mended: closing the flip window one delay earlier and starting RESET one delay later removes the overlap. With the first buffer it took hold_gain to -0.201% at tt, and with the cascoded buffer it holds hold_gain but takes channel_charge at tt from 4.91 to 5.09% against 5%, so the timing stays as it was (Buffer reset while bank Y is still flipped)
+     - phases from a scratch copy of the settle bench, settle and buffer_loop at four corners (schematic), channel at tt (extracted gain core); listed in signoff/pending
    * - N5
      - The flip at 3.95 ns and 0.1% at 19 ns are 15.05 ns apart, and 16.5 ns from the valid selects.
      - medium

@@ -143,13 +143,16 @@ Back end
      - Margin
      - Note
    * - buffer input pair M1, M2
-     - 0.45 V
-     -
+     - 0.57 V, 0.13 V
+     - M2 under the cascode
+   * - buffer cascode MC2
+     - 0.21 V
+     - gate at 0.77 of VREF
    * - buffer tail MB3
-     - 0.11 V
-     - three times wider than before, with its reference diode, so its saturation voltage fell from 0.24 to 0.11 V
+     - 0.105 V
+     - M2 at 1.2 times the width of M1 keeps it above 0.1 V, because the offset of a pair of equal devices lifted the tail node by 16 mV (0.093 V)
    * - buffer mirror M4, output M5, output source MB4
-     - 0.68 V, 0.58 V, 0.76 V
+     - 0.68 V, 0.59 V, 0.75 V
      -
    * - buffer mirror M3, M4 on low-threshold devices, OUT at 1.16 V
      - 0.57 V, 0.68 V
@@ -167,7 +170,7 @@ Back end
      - gate drive 0.11 V, with a PMOS half
      -
 
-The buffer and switch figures come from the same scratch deck at ss_cold (schematic). The switch resistances and the reset switch gate drives were not measured again, because those devices did not change.
+The switch figures come from the same scratch deck at ss_cold (schematic). The switch resistances and the reset switch gate drives were not measured again, because those devices did not change. The buffer rows come from an operating point of the buffer_loop circuit (VREF at 0.75 V) at ss_cold on the schematic with the cascode. The same deck gives the cascode MC2 0.05 to 0.08 V and M2 0.08 to 0.12 V above V_DSAT at tt, ss_hot and ff_cold, where the rule does not apply.
 
 Crossing corners
 ----------------
@@ -182,20 +185,23 @@ The startup, buffer_loop and settle benches and the operating-point deck of the 
      - Figure
    * - ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - hold_gain
-     - -0.358 %
+     - -0.394 %
    * - ff_hot_low
      - bandgap amplifier tail MGT, VREF amplifier tail MNT
      - -0.089 V, -0.028 V
+   * - ff_hot_low
+     - buffer cascode MC2, buffer input M2
+     - -0.091 V, 0.038 V
    * - ss_hot_rc_low (ss, 1.71 V, 85 C, R and C low)
-     - hold_gain (settle without the KLU solver)
-     - -0.228 %
-   * - ss_hot_rc_low
      - bandgap amplifier tail MGT, VREF amplifier tail MNT
      - -0.16 V, -0.11 V
+   * - ss_hot_rc_low
+     - buffer cascode MC2, buffer input M2
+     - 0.065 V, 0.077 V
    * - ff_cold_rc_high (ff, 1.89 V, 0 C, R and C high)
-     - none of the rows
-     -
+     - buffer cascode MC2
+     - 0.048 V
 
-The hold_gain figures come from the settle bench through tools/crossings.toml on the design as signed off (buffer of aggressor attempt 6, clock with the flip window and RESET from DELAY3); ff_cold_rc_high gave -0.070 %. Both amplifier tails fall into triode at 85 C, but V_X1 stays at 0.753 V (ff_hot_low) and 0.755 V (ss_hot_rc_low). bias_startup, buffer_stability and settling hold at all three crossings. With the KLU solver the settle bench stopped at ss_hot_rc_low with a time step too small on the bandgap pnp, so the settle deck uses the default solver.
+The hold_gain figures come from the settle bench through tools/crossings.toml (schematic) on the cascoded buffer with the driver rail and the flip window and RESET from DELAY3; ss_hot_rc_low gave -0.166 % and ff_cold_rc_high -0.016 %. With the earlier buffer and clock they were -0.358, -0.228 and -0.070 %. At ff_hot_low the cascode is in triode, so the loop gain at 10 kHz is only 0.3 dB above the 55.6 dB of the earlier buffer (buffer_loop through the same configuration). The buffer margins come from the operating point of the buffer_loop circuit there. Both amplifier tails fall into triode at 85 C, but V_X1 stays at 0.753 V (ff_hot_low) and 0.755 V (ss_hot_rc_low). bias_startup, buffer_stability and settling hold at all three crossings. With the KLU solver the settle bench stopped at ss_hot_rc_low with a time step too small on the bandgap pnp, so the settle deck uses the default solver.
 
 The comparators' input pairs were not extracted at ss_cold. The comparator decides within 0.6 to 0.7 ns for 1 to 3 mV at ss_cold in a hand-run deck of its own.

@@ -47,3 +47,5 @@ The aggressor figures are from the extracted gain core, the hold gain from the s
 With the rail, settling stays at 0.016 to 0.087 %, bank_offset at 0.017 to 0.070 mV, bias_startup at 0.19 to 0.23 us (schematic, four corners), and at tt the channel bench gives channel_charge 4.78 % and power 19.26 mW and the inl bench 0.692 % (extracted gain core). At the crossings hold_gain is -0.361 % at ff_hot_low and -0.243 % at ss_hot_rc_low against -0.358 and -0.228 % without the rail (settle through the crossing configuration).
 
 The row stays unmet at about 1.4 times its limit. The remaining paths are the switch wells (0.63 mV in the share runs) and what is left of the output buffer.
+
+With the cascoded output buffer (Output buffer cascode on the diode side) and the same driver rail, the aggressor bench gave 3912, 3941, 3781 and 4031 e at tt, ss_hot, ss_cold and ff_cold (extracted gain core), hold_gain -0.072, -0.003, +0.034 and -0.106 % and settling 0.015 to 0.083 % (settle, schematic), bank_offset 0.016 to 0.049 mV (bank, schematic) and, at tt, channel_charge 4.91 %, range errors 0 and power 19.27 mW (channel, extracted gain core). These are the figures of the design as it stands.

@@ -4,17 +4,14 @@ Buffer reset while bank Y is still flipped
 Fault
 -----
 
-The clock generator asserts RESET 1.60 to 1.64 ns after the CLK edge at the pin, while the flip switches of bank Y open at 1.72 to 1.98 ns (scratch copy of the settle bench that also wrote RESET and the six flip gates, edges 2 to 7, tt, schematic). For that overlap of 0.09 to 0.38 ns the reset pins the capacitor between VREF and the park level near 0.8 V, so the capacitor comes back to track at the park level instead of its own last sample and pulls charge from its filter (review case N4).
+The clock generator asserted RESET 1.60 to 1.64 ns after the CLK edge at the pin, while the flip switches of bank Y opened at 1.72 to 1.98 ns (scratch copy of the settle bench that also wrote RESET and the six flip gates, edges 2 to 7, tt, schematic). For that overlap of 0.09 to 0.38 ns the reset pinned the capacitor between VREF and the park level near 0.8 V, so the capacitor came back to track at the park level instead of its own last sample and pulled charge from its filter (review case N4).
 
 Fix tried
 ---------
 
-The flip window was closed one delay earlier (DELAY2 instead of DELAY3), so that bank Y left the buffer at 1.29 to 1.55 ns, and RESET was taken one delay later (DELAY4 instead of DELAY3), so that it was asserted at 1.96 to 2.01 ns. This removed the overlap, and the range-1 INL figures of INL attempt 6 were made with it.
+The flip window closes one delay earlier (DELAY2 instead of DELAY3), and RESET is taken one delay later (DELAY4 instead of DELAY3). With the top, flip and reset drivers on their filtered rail, bank Y then leaves the buffer at 1.29 to 1.56 ns and RESET is asserted at 1.96 to 2.02 ns, 0.42 to 0.67 ns later (same scratch deck, tt, schematic).
 
-Why it was taken back
----------------------
-
-The same change moved the held-sample gain of the settle bench (schematic) from -0.133, -0.049, -0.073 and -0.163% to -0.201, -0.050, -0.045 and -0.150% at tt, ss_hot, ss_cold and ff_cold, so hold_gain missed its limit of -0.2% at tt. Two variants were run:
+With the buffer of that time the timing moved hold_gain from -0.133 to -0.201 % at tt against -0.2 %. That buffer's loop gain, 55.9 dB at tt and 56.6 dB at ff_cold at 100 kHz (buffer_loop, schematic), left about -0.16 % by itself, and the longer open interval of the buffer between the flip and the reset took the rest. Two other orderings gave no room either:
 
 .. list-table::
    :header-rows: 1
@@ -22,27 +19,22 @@ The same change moved the held-sample gain of the settle bench (schematic) from 
    * - Flip window from
      - RESET from
      - hold_gain, tt / ss_hot / ss_cold / ff_cold
-     - Flip switches off against RESET on
    * - DELAY3
      - DELAY3
-     - -0.133 / -0.049 / -0.073 / -0.163%
-     - overlap of 0.09 to 0.38 ns (tt)
+     - -0.133 / -0.049 / -0.073 / -0.163 %
    * - DELAY2
      - DELAY3
-     - -0.198% at tt (other corners not run)
-     - RESET 0.05 to 0.3 ns after (tt)
+     - -0.198 % at tt (other corners not run)
    * - DELAY2
      - DELAY4
-     - -0.201 / -0.050 / -0.045 / -0.150%
-     - RESET 0.4 ns or more after (tt)
+     - -0.201 / -0.050 / -0.045 / -0.150 %
    * - DELAY3
      - DELAY4
-     - -0.147 / -0.064 / -0.074 / -0.198%
-     - still an overlap of up to 0.09 ns at tt, ss_hot and ss_cold
+     - -0.147 / -0.064 / -0.074 / -0.198 %, and an overlap of up to 0.09 ns remained
 
-The held-sample gain is set by the buffer's loop gain. The buffer_loop bench gives 55.9 dB at tt and 56.6 dB at ff_cold at 100 kHz, which alone leaves about -0.16%; the summing node moves 0.7 mV while OUT moves from 1.2 to 0.4 V (same scratch run). Any change that leaves the buffer open for longer, or shortens the park, takes the rest of the 0.2% budget. A longer reference-side input device in the buffer (M2 at 1 um and 240 um) raised the loop gain by 2.4 dB at tt but cut the phase margin at ff_cold to 58.4 degrees against 60 (buffer_loop, schematic, all four corners); a longer second-stage device (M5 at 1.5 um) cut the margin to 51 degrees.
+The output buffer now has a cascode on its first-stage output branch (Output buffer cascode on the diode side). With it, the driver rail and the DELAY2 and DELAY4 timing, hold_gain is -0.131, +0.008, -0.001 and -0.033 % at tt, ss_hot, ss_cold and ff_cold (settle, schematic), but the channel bench at tt gives channel_charge 5.09 % against 5 %, where the same design with the old timing gives 4.91 % (extracted gain core). The capacitor that returns to track from its own sample instead of the park level raises the range-1 reading of the 2 pC pulse from 2.098 to 2.102 pC.
 
 Status
 ------
 
-The clock stays as it was (flip window from DELAY3, RESET from DELAY3), and review case N4 stays open in signoff/pending. Its mend needs a buffer with about 6 dB more loop gain at the same crossover and margin, for example a cascoded first stage, after which the DELAY2 and DELAY4 timing above can come back.
+The clock keeps the flip window and RESET from DELAY3, and review case N4 stays open in signoff/pending. The channel bench reads its 2 and 3 pC pulses (range 1) 4.9 and 3.1 % high at tt, because the sampled range-1 gain at those phases lies above the 0.18 V/pC of the conversion formula. Centring that gain would give channel_charge the room that this timing needs.
