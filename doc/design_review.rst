@@ -243,3 +243,43 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - low
      - none yet: the bench runs 15 samples after the square starts, which covers every phase once in 2.03 ns steps, and the row is missed by more than a factor of 2 already
      - aggressor, listed in signoff/pending
+
+Review of the cascoded output buffer and the driver rail
+--------------------------------------------------------
+
+The cascode on the buffer's first stage, the filtered rail of the top, flip and reset drivers and the timing with RESET before bank Y leaves the buffer were reviewed against the specification and the changed plan alone. The cases were worked by hand and with a linear model of the buffer and a two-pole settling model, and no circuit was simulated for the review. Figures in the last column come from signoff sim runs of the design as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 26 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - While RESET and bank Y's flip overlap, the selected capacitor is dragged toward the park level, and 1.14% of that drag reaches the next sample through the filter, so the first sample after a range change could differ from the forced pedestal by 0.9 to 4.0 mV, beyond 0.1% of full scale.
+     - high
+     - not mended: the timing that removes the overlap takes channel_charge past 5% at tt (Buffer reset while bank Y is still flipped, review case N4)
+     - settle 0.015 to 0.083% at four corners (schematic), which judges OUT 15 ns after the flip against its late value and not against the forced pedestals, so this case's pedestal error is not measured; listed in signoff/pending
+   * - B2
+     - The same overlap sends up to 0.23 pC into VREF each period, which must clear in 24 ns, so VREF's output resistance must stay below about 410 ohm with 10 pF on the net.
+     - medium
+     - not mended, as B1
+     - VREF's output impedance was not run; hold_gain -0.072 to +0.034% and bank_offset 0.016 to 0.049 mV at four corners (schematic); listed with N4
+   * - B3
+     - If the capacitor on the buffer's reference diode returns to VSS while that diode biases PMOS sources, a 20 mV supply edge lands on their gate-source voltage and OUT moves by up to 20 mV.
+     - high if so
+     - none: IB is the gate of the NMOS reference diode MB0, whose copies MB1 and MB5 feed the PMOS diodes of the tail and the output source, and those PMOS gates have their own capacitors to VDD (CPB, CG), so CIB returns to VSS with the diode's source
+     - aggressor 3781 to 4031 e at four corners with the buffer as drawn (extracted gain core), against 4197 to 4473 e before the buffer change
+   * - B4
+     - The cascode gate at 0.77 of VREF does not follow the pair's source, so at 1.71 V the reference-side device keeps saturation only with a low-threshold cascode and suitable wells.
+     - medium
+     - MC2 is a low-threshold device with its body on its source; at the ff, 85 C, 1.71 V crossing it still leaves saturation
+     - operating point of the buffer_loop circuit at ss_cold: MC2 0.21 V and M2 0.13 V above V_DSAT (schematic); crossings listed in signoff/pending
+   * - B5
+     - At a 68 MHz crossover the flip step needs about 65 degrees of phase margin to settle within 0.1% in 15 ns, and the driver rail's sag of about 86 mV raises the flip switch resistance by 20 to 30%.
+     - medium
+     - none: the lowest crossover (67.7 MHz at ss_hot) has 66.2 degrees, and the 60.7 degrees are at ff_cold with a 96 MHz crossover
+     - buffer_loop 60.7 to 68.0 degrees at four corners; settle with the driver rail 0.015 to 0.083% at four corners and 0.009 to 0.071% at the crossings (schematic)
