@@ -110,3 +110,5 @@ Since then the output buffer's mirror load moved to low-threshold devices and it
      - 3562 e
 
 ss_hot misses by 5.9 %, and the row needs 2.0 million e^2 less there. Taken from the buffer alone, that is a cut of 39 % in its rms noise. The enc_split bench does not run with the extracted gain core, whose device names carry no block, so the other shares above are still the schematic ones.
+
+The output buffer then got a cascode on its first-stage output branch and 0.8 pF on its reference diode, which filters that diode's noise before the tail and the output source (ENC, attempt 6). The CI sign-off run gives 3651, 4082, 3543 and 3459 e at tt, ss_hot, ss_cold and ff_cold, so ss_hot misses by 2.0 % and needs about 0.66 million e^2 less. The buffer's own share was not split out again.

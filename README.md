@@ -20,36 +20,36 @@ Every figure below is from the sign-off run of the CI script on a clean clone, 2
 
 | Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| channel_charge | <= 5 | % | extracted gain core | 4.432 |  |  |  |
+| channel_charge | <= 5 | % | extracted gain core | 4.908 |  |  |  |
 | channel_ranges | <= 0 | count | extracted gain core | 0 | 0 | 0 | 0 |
-| power | <= 30 | mW | extracted gain core | 19.26 |  |  |  |
-| enc | <= 4000 | e | extracted gain core | 3844 | 4308 (missed) | 3741 | 3636 |
-| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3844 (missed) | 4308 (missed) | 3741 (missed) | 3636 (missed) |
-| inl | <= 0.3 | % | extracted gain core | 0.916 (missed) | 0.5066 (missed) | 0.4476 (missed) | 0.5068 (missed) |
+| power | <= 30 | mW | extracted gain core | 19.27 |  |  |  |
+| enc | <= 4000 | e | extracted gain core | 3651 | 4082 (missed) | 3543 | 3459 |
+| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3651 (missed) | 4082 (missed) | 3543 (missed) | 3459 (missed) |
+| inl | <= 0.3 | % | extracted gain core | 0.6829 (missed) | 0.3105 (missed) | 0.2197 | 0.1581 |
 | pk_spread | <= 2 | % | extracted gain core | 0.1684 | 0.3253 | 0.53 | 0.562 |
 | pk_spread_mismatch | <= 2 | % | extracted gain core | 0.8786 worst of 10 | 0.7374 worst of 10 | 1.099 worst of 10 | 1.551 worst of 10 |
-| settling | <= 0.1 | % | schematic | 0.02608 | 0.07971 | 0.09315 | 0.01194 |
-| aggressor | <= 3000 | e | extracted gain core | 7375 (missed) | 7735 (missed) | 7340 (missed) | 7813 (missed) |
+| settling | <= 0.1 | % | schematic | 0.01762 | 0.06315 | 0.08264 | 0.01542 |
+| aggressor | <= 3000 | e | extracted gain core | 3911 (missed) | 3940 (missed) | 3781 (missed) | 4031 (missed) |
 | baseline | <= 5 | mV | extracted gain core | 0.15 | 0.18 | 0.18 | 0.14 |
 | servo_stability | >= 45 | deg | extracted gain core | 77.78 | 77.47 | 77.66 | 78.02 |
 | preamp_stability | >= 60 | deg | extracted gain core | 71.3 | 72.55 | 72.45 | 69.41 |
 | gain_stability | >= 60 | deg | schematic | 73.61 | 73.89 | 72.94 | 73.78 |
-| buffer_stability | >= 60 | deg | schematic | 66.23 | 68.2 | 69.81 | 63.4 |
-| bias_startup | <= 5 | us | schematic | 0.2061 | 0.2247 | 0.2221 | 0.1917 |
+| buffer_stability | >= 60 | deg | schematic | 63.91 | 66.2 | 68.04 | 60.71 |
+| bias_startup | <= 5 | us | schematic | 0.2077 | 0.2251 | 0.2159 | 0.192 |
 | model_agreement | <= 1 | % | extracted gain core | 0.07712 | 0.1057 | 0.1661 | 0.1291 |
 | logic_bench | <= 0 | count | no analog netlist | 0 |  |  |  |
 | logic_setup | >= 0 | ns | no analog netlist | 0.0019 |  |  |  |
 | logic_hold | >= 0 | ns | no analog netlist | 0.1499 |  |  |  |
 | logic_route | <= 0 | count | no analog netlist | 0 |  |  |  |
 | preamp_linearity | >= -0.9 and <= 0.9 | % | extracted gain core | 0.1063 | 0.05223 | -0.09818 | 0.4168 |
-| bank_offset | <= 0.26 | mV | schematic | 0.01494 | 0.04167 | 0.03362 | 0.03019 |
-| hold_gain | >= -0.2 and <= 0.2 | % | schematic | -0.1601 | -0.05702 | -0.04206 | -0.1839 |
+| bank_offset | <= 0.26 | mV | schematic | 0.0207 | 0.01995 | 0.01602 | 0.04871 |
+| hold_gain | >= -0.2 and <= 0.2 | % | schematic | -0.07236 | -0.002906 | 0.03446 | -0.1057 |
 
 The drawn gain core alone (signoff/gain_core.toml, SIGNOFF PASS in the same CI run: DRC 0 errors, LVS match, 165,396 um2):
 
 | Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| core_shape | <= 2 | % | extracted gain core | 0.6808 | 0.8104 | 1.079 | 0.9316 |
+| core_shape | <= 2 | % | extracted gain core | 0.6773 | 0.7982 | 1.069 | 1.034 |
 
 ## Getting started
 
@@ -100,27 +100,27 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores, so close to the CPU seconds of each run), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. With the extracted gain core the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), which stands in signoff/pending. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 28 minutes. The preamp_supply and enc_split benches carry no row, so the sign-off run does not run them; the supply coupling and ENC shares in the Preamplifier linearity and ENC documents come from runs of their own, named there.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the pkratio samples and the preamp_lin, bank and settle benches, which stands in signoff/pending. The same benches took about half these times in the CI run before, so the machine's speed under a full load moves them by a factor of 2. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 41 minutes. The preamp_supply and enc_split benches carry no row, so the sign-off run does not run them; the supply coupling and ENC shares in the Preamplifier linearity and ENC documents come from runs of their own, named there.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 711 s | 548 s | 600 s | 691 s |
-| bank | 160 s | 131 s | 162 s | 192 s |
-| baseline | 12 s | 9 s | 10 s | 9 s |
+| aggressor | 1039 s | 821 s | 879 s | 1052 s |
+| bank | 306 s | 253 s | 261 s | 323 s |
+| baseline | 25 s | 21 s | 27 s | 25 s |
 | buffer_loop | 1 s | 1 s | 1 s | 1 s |
-| channel | 545 s | 476 s | 497 s | 520 s |
-| enc | 61 s | 49 s | 50 s | 54 s |
+| channel | 741 s | 667 s | 673 s | 759 s |
+| enc | 110 s | 107 s | 112 s | 107 s |
 | flow |  |  |  |  |
-| gain_loop | 9 s | 12 s | 12 s | 10 s |
-| inl | 547 s | 469 s | 504 s | 555 s |
+| gain_loop | 20 s | 19 s | 19 s | 19 s |
+| inl | 818 s | 714 s | 743 s | 817 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 37 s, samples 24 to 36 s | 28 s, samples 27 to 41 s | 29 s, samples 28 to 42 s | 33 s, samples 23 to 36 s |
-| preamp_lin | 104 s | 98 s | 89 s | 68 s |
-| preamp_loop | 33 s | 37 s | 52 s | 45 s |
-| servo_loop | 8 s | 8 s | 11 s | 11 s |
-| settle | 41 s | 43 s | 49 s | 52 s |
-| startup | 1 s | 2 s | 2 s | 2 s |
+| pkratio | 78 s, samples 59 to 67 s | 76 s, samples 64 to 78 s | 70 s, samples 70 to 88 s | 68 s, samples 72 to 84 s |
+| preamp_lin | 208 s | 213 s | 215 s | 214 s |
+| preamp_loop | 96 s | 84 s | 106 s | 96 s |
+| servo_loop | 24 s | 27 s | 29 s | 24 s |
+| settle | 118 s | 113 s | 118 s | 135 s |
+| startup | 2 s | 3 s | 3 s | 3 s |
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| core_shape | 23 s | 24 s | 21 s | 21 s |
+| core_shape | 33 s | 31 s | 34 s | 33 s |
