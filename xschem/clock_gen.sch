@@ -74,7 +74,7 @@ T {about 3.36 ns at tt} 340 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 600 200 0 0 {name=xdelay12 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 200 0 0 {name=l21 sig_type=std_logic lab=DELAY3}
 C {lab_pin.sym} 640 200 0 0 {name=l22 sig_type=std_logic lab=DELAY12}
-T {reset on after the flip is off} 640 240 0 0 0.2 0.2 {}
+T {reset on; it still overlaps the end of the flip by up to 0.4 ns} 640 240 0 0 0.2 0.2 {}
 C {sky130_stdcells/dlygate4sd1_1.sym} 900 200 0 0 {name=xdelay30 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 860 200 0 0 {name=l23 sig_type=std_logic lab=DELAY8}
 C {lab_pin.sym} 940 200 0 0 {name=l24 sig_type=std_logic lab=DELAY30}
