@@ -189,10 +189,17 @@ def enc_electrons(parameters):
     return math.sqrt(sum(value ** 2 for value in enc_terms(parameters).values()))
 
 
+def conversion_error_pct(peak_range9_v, charge_c):
+    """Range-9 sampled peak per charge against the conversion formula's 9 x 0.18 V/pC."""
+    if not charge_c > 0 or not math.isfinite(peak_range9_v):
+        raise ValueError("conversion gain needs a positive charge and a finite peak")
+    gain_range1 = peak_range9_v / (charge_c * 1e12) / 9
+    return (gain_range1 / GAIN_V_PER_PC - 1) * 100
+
+
 def gain_error_pct(parameters, phase):
     """Range-1 conversion gain at the sampled peak against 0.18 V/pC."""
-    gain_range1 = sampled_peak(parameters, 1e-12, phase) / 9
-    return (gain_range1 / GAIN_V_PER_PC - 1) * 100
+    return conversion_error_pct(sampled_peak(parameters, 1e-12, phase), 1e-12)
 
 
 def supply_error_electrons(parameters, amplitude=10e-3):

@@ -201,6 +201,7 @@ def main():
     print(f"model_peak_v = {predicted:.6g}")
     for line in model.report(parameters, CHARGE, PHASE):
         print(line)
+    print(f"transistor_gain_error_pct = {model.conversion_error_pct(transistors, CHARGE):.4g}")
     print(f"error_pct = {abs(predicted / transistors - 1) * 100:.4g}")
     return 0
 

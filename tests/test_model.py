@@ -89,6 +89,16 @@ def test_series_enc_grows_with_detector_capacitance():
     assert model.enc_terms(large)["series"] == pytest.approx(2 * model.enc_terms(small)["series"], rel=1e-6)
 
 
+def test_conversion_error_against_the_formula():
+    assert model.conversion_error_pct(0.486, 0.3e-12) == pytest.approx(0.0, abs=1e-9)
+    assert model.conversion_error_pct(0.486 * 0.9, 0.3e-12) == pytest.approx(-10.0)
+    assert model.conversion_error_pct(0.486 * 2, 0.3e-12) == pytest.approx(100.0)
+    assert model.conversion_error_pct(0.486, 0.6e-12) == pytest.approx(-50.0)
+    for peak, charge in ((0.486, 0.0), (0.486, -0.3e-12), (float("nan"), 0.3e-12)):
+        with pytest.raises(ValueError):
+            model.conversion_error_pct(peak, charge)
+
+
 def test_supply_error_and_ranges():
     parameters = second_order_parameters(supply_gain=0.05)
     volts_per_electron = model.peak_volts_per_pc(parameters) * model.ELECTRON * 1e12
