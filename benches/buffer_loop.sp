@@ -41,7 +41,7 @@ alterparam injected_voltage=0
 alterparam injected_current=1
 reset
 ac dec 40 10k 3g
-let current_ratio = -(1 - i(vprobe)) / i(vprobe)
+let current_ratio = -(1 + i(vprobe)) / i(vprobe)
 let loop = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
 let loop_db = db(loop)
 let loop_phase = 180 / pi * cph(loop)

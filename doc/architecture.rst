@@ -72,7 +72,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - clk_decide rst_n cmp9 cmp3 force force_range[1:0] range[1:0] sel9 sel3 sel1 bank
      - 0.1 mA
 
-The held-sample gain of the output buffer rests on its loop gain. The first stage drives STAGE1 through a PMOS cascode whose gate sits at 0.77 of VREF, from a divider in the cell, which puts the loop gain at 10 kHz at 62.9 to 66.2 dB over the sign-off corners against 57.8 to 59.5 dB without it, at the same crossover of 68 to 96 MHz and a phase margin of 60.7 to 68.0 degrees (buffer_loop, schematic). The diode side of the mirror has no cascode, because there it held the drain of M1 up while SUM kicks down at the flip (Output buffer cascode on the diode side). M2 is 1.2 times as wide as M1 to take out most of the offset that the unequal drain voltages of the pair would leave, and a capacitor on the reference diode filters its noise before it reaches the tail and the output source.
+The held-sample gain of the output buffer rests on its loop gain. The first stage drives STAGE1 through a PMOS cascode whose gate sits at 0.77 of VREF, from a divider in the cell, which puts the loop gain at 10 kHz at 62.9 to 66.2 dB over the sign-off corners against 57.8 to 59.5 dB without it, at a crossover of 70 to 100 MHz and a phase margin of 63.5 to 69.3 degrees (buffer_loop, schematic). The diode side of the mirror has no cascode, because there it held the drain of M1 up while SUM kicks down at the flip (Output buffer cascode on the diode side). M2 is 1.2 times as wide as M1 to take out most of the offset that the unequal drain voltages of the pair would leave, and a capacitor on the reference diode filters its noise before it reaches the tail and the output source.
 
 The detector cathode is on IN and its anode on the negative detector bias, so photocurrent and leakage flow out of IN. The servo must source the leakage plus (V_GS - V_BL)/Rf, up to about 30 uA at the slow corner, with at most 0.45 V across its degeneration.
 

@@ -281,5 +281,5 @@ The cascode on the buffer's first stage, the filtered rail of the top, flip and 
    * - B5
      - At a 68 MHz crossover the flip step needs about 65 degrees of phase margin to settle within 0.1% in 15 ns, and the driver rail's sag of about 86 mV raises the flip switch resistance by 20 to 30%.
      - medium
-     - none: the lowest crossover (67.7 MHz at ss_hot) has 66.2 degrees, and the 60.7 degrees are at ff_cold with a 96 MHz crossover
-     - buffer_loop 60.7 to 68.0 degrees at four corners; settle with the driver rail 0.015 to 0.083% at four corners and 0.009 to 0.071% at the crossings (schematic)
+     - none: the lowest crossover (69.6 MHz at ss_hot) has 67.6 degrees, and the lowest margin, 63.5 degrees, is at ff_cold with a 100 MHz crossover (buffer_loop with its current ratio corrected, Sign of the current ratio in the buffer loop bench)
+     - buffer_loop 63.5 to 69.3 degrees at four corners; settle with the driver rail 0.015 to 0.083% at four corners and 0.009 to 0.071% at the crossings (schematic)
