@@ -19,7 +19,8 @@ VDD ?=
 T ?=
 Q ?= 0.5p
 
-.PHONY: all setup netlists layout layout-plot test logic channel enc aggressor inl inl-phases model signoff flow clean
+.PHONY: all setup netlists layout layout-plot test logic channel enc aggressor inl inl-phases model signoff flow clean \
+        plots tables power-split power-table
 all: netlists
 
 setup: $(VENV)/ready
@@ -98,6 +99,37 @@ model: setup netlists operating-point
 
 signoff: setup netlists
 	signoff run $(CONFIG)
+
+# datasheet plots and tables, from the spec folders of a sign-off run
+RUN ?= build/signoff/pumrix/spec
+CORE_RUN ?= build/signoff/gain_core/spec
+RUN_NAME ?= signoff run signoff/pumrix.toml
+CORE_RUN_NAME ?= signoff run signoff/gain_core.toml
+POWER_RUN ?= build/sim/power_split/spec/power_split/tt
+TABLE_ROWS := signoff/pumrix.limits.toml signoff/pumrix.toml
+
+plots: setup
+	$(PYTHON) tools/plots.py $(RUN)
+
+tables: setup
+	{ echo ".. written by make tables (tools/results_table.py) from the values.csv of the pumrix sign-off run"; echo; \
+	  $(PYTHON) tools/results_table.py $(RUN)/values.csv $(RUN) $(TABLE_ROWS) --rst "Results by corner, $(RUN_NAME)"; } > doc/results.rst.new && mv doc/results.rst.new doc/results.rst
+	{ echo ".. written by make tables (tools/results_table.py) from the values.csv of the gain_core sign-off run"; echo; \
+	  $(PYTHON) tools/results_table.py $(CORE_RUN)/values.csv $(CORE_RUN) signoff/gain_core.limits.toml signoff/gain_core.toml \
+	    --rst "Drawn gain core, $(CORE_RUN_NAME)"; } > doc/core_results.rst.new && mv doc/core_results.rst.new doc/core_results.rst
+	{ echo ".. written by make tables (tools/datasheet_tables.py) from the channel and inl runs of the pumrix sign-off run"; echo; \
+	  $(PYTHON) tools/datasheet_tables.py --name "$(RUN_NAME)" conversion $(RUN); } > doc/conversion.rst.new && mv doc/conversion.rst.new doc/conversion.rst
+	{ echo ".. written by make tables (tools/datasheet_tables.py) from the enc and model runs of the pumrix sign-off run"; echo; \
+	  $(PYTHON) tools/datasheet_tables.py --name "$(RUN_NAME)" enc $(RUN); } > doc/enc_budget.rst.new && mv doc/enc_budget.rst.new doc/enc_budget.rst
+
+# supply current of each block, at tt only
+power-split: setup netlists
+	signoff sim $(CONFIG) power_split --corner tt --out build/sim/power_split
+
+power-table: setup
+	{ echo ".. written by make power-table (tools/datasheet_tables.py) from the power_split run and the pumrix sign-off run"; echo; \
+	  $(PYTHON) tools/datasheet_tables.py --name "make power-split (extracted gain core)" power $(POWER_RUN) \
+	    $(RUN)/values.csv --row-name "$(RUN_NAME)"; } > doc/power_budget.rst.new && mv doc/power_budget.rst.new doc/power_budget.rst
 
 flow:
 	bash flow/run.sh

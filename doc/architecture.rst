@@ -226,6 +226,8 @@ Every bench is a plain ngspice deck in benches/ run by signoff at the corners tt
      - loop gain by a probe in the loop; phase_margin_deg, and for the buffer the loop gain at 10 kHz (gain_dc) and 100 kHz (gain_low)
    * - startup
      - bias from supply ramps of 10 ns and 100 us; start_us
+   * - power_split
+     - the channel's blocks each on a 1 mohm shunt from the supply, clock running, no charge; each block's mean current and power (no row)
    * - model
      - block runs, the Python model, and a transistor run of the range-9 peak sample; error_pct
    * - logic, flow

@@ -1,45 +1,133 @@
 Pumrix datasheet
 ================
 
-Pumrix is a three-range floating-point front end for one 50 pF photodiode on SKY130 at 1.8 V. A charge of up to 4 pC is converted into a pulse that is sampled at 40 MS/s in the highest of three gains (9, 3 and 1) that is still in range, and delivered to a 12-bit ADC with a 2-bit range code. The three gain stages close their loops at the same 15 MHz and drive identical RC filters, so the ranges share one pulse shape. The charge of a sample is
+Pumrix is a three-range floating-point front end for one 50 pF photodiode, on SKY130 at 1.8 V. A charge of up to 4 pC is shaped into a pulse by two poles near 40 ns, amplified in parallel by gains of 9, 3 and 1, and sampled at 40 MS/s. At every sample the highest gain that is still in range is selected, and its held sample is delivered to the 2 pF input of a 12-bit ADC together with a 2-bit range code. The three gain stages close their loops at the same 15 MHz and drive identical RC filters, so the ranges share one pulse shape and one delay across corners. A slow servo supplies the detector leakage at the input, so the baseline does not move with it.
 
-   charge = (pedestal(RANGE) - OUT) x 3^RANGE / (9 x 0.18 V/pC)
+::
 
-where pedestal(RANGE) is OUT with FORCE set to that code and no charge.
+   IN ─┬─ preamp ─PRE─┬─ gain 9 ─A9─ RC ─OUT9─┐
+       │              ├─ gain 3 ─A3─ RC ─OUT3─┼─ track_hold ─ out_buffer ─ OUT (2 pF ADC)
+       └── servo ◄────┘└ gain 1 ─A1─ RC ─OUT1─┘
+                          A9 ─ comparator ─┐
+                          A3 ─ comparator ─┴─ range_select ─ RANGE[1:0]
+   CLK ─ clock_gen ─ phases of track_hold, comparators, range_select      RST_N, FORCE, FORCE_RANGE[1:0]
+   bias ─ bias currents, ladder taps V_BL V_X9 V_X3 V_X1 V_TH, VREF
+
+The blocks, internal levels and internal timing are described in the Pumrix architecture.
 
 Ports
 -----
+
+Logic levels are CMOS levels of VDD. The testbenches drive every input through a source resistance with 100 ps edges (CLK through 50 ohm, the static inputs through 1 kohm) and load each RANGE bit with 20 fF.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
-     - Direction
+     - Type
+     - Level
      - Function
-   * - VDD, VSS
+   * - VDD
      - supply
      - 1.71 to 1.89 V
+     - supply of every block
+   * - VSS
+     - ground
+     - 0 V
+     -
    * - IN
      - analog input
-     - photodiode cathode; photocurrent and leakage flow out of IN
+     - 0.55 to 0.8 V (V_GS of the input device), virtual ground
+     - photodiode cathode, with the anode on the negative detector bias (-2 V in the testbenches), so photocurrent and leakage flow out of IN
    * - OUT
      - analog output
-     - held sample, 0.35 to 1.25 V, for a 2 pF ADC input sampled 0.5 ns after the rising CLK edge
+     - 0.35 to 1.25 V, pedestal near 1.17 V, falls with charge
+     - held sample of the selected range, for a 2 pF ADC input
    * - RANGE[1:0]
-     - output
-     - 0 for gain 9, 1 for gain 3, 2 for gain 1, aligned with OUT
+     - logic output
+     - CMOS
+     - range of the sample on OUT: 0 for gain 9, 1 for gain 3, 2 for gain 1
    * - CLK
-     - input
-     - 40 MHz
+     - logic input
+     - CMOS, 40 MHz, 50% duty cycle
+     - the rising edge is the sampling edge
    * - RST_N
-     - input
-     - asynchronous reset, active low; after it every range counts as exceeded for three decisions
+     - logic input
+     - CMOS, active low, asynchronous
+     - after its release, ranges 9 and 3 count as exceeded for three decisions, so the first samples come in gain 1
    * - FORCE
-     - input
-     - static and asynchronous; RANGE follows FORCE_RANGE from the third decision after FORCE rises
+     - logic input
+     - CMOS, static, asynchronous
+     - forces RANGE to FORCE_RANGE through a two-stage synchroniser on the decision clock
    * - FORCE_RANGE[1:0]
-     - input
-     - forced code, taken while FORCE is low and held while it is high; 3 selects gain 1
+     - logic input
+     - CMOS, static
+     - forced code, taken while FORCE is low and held while it is high, with code 3 selecting gain 1
+
+Timing
+------
+
+Times are after the rising CLK edge that samples a charge, at tt on the schematic (Pumrix architecture, Timing). The latency is one clock period. The sample taken at edge n is on OUT and RANGE when the ADC takes them at edge n + 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
+     - Event
+   * - 0
+     - the comparators decide on A9 and A3
+   * - 0.48 ns
+     - sampling instant of the filter outputs
+   * - 0.5 ns
+     - the ADC takes OUT and RANGE of the previous sample (testbench instant)
+   * - 2.20 to 2.29 ns
+     - RANGE changes to the code of this sample, valid from 2.48 ns
+   * - 3.91 to 4.03 ns
+     - the held sample of the selected range is flipped onto the output buffer
+   * - 19 ns
+     - OUT within 0.1% of the range full scale
+   * - 26.3 ns
+     - OUT held until here, 1.3 ns after the next edge
+
+RANGE stays valid until 2.20 ns after the next edge. The ADC can therefore take OUT and RANGE from 19 ns after edge n to 1.3 ns after edge n + 1, and every testbench takes them 0.5 ns after edge n + 1. No other instant was run.
+
+After an exceeded decision, range_select keeps that range deselected for three more decisions, because the filter output of a stage that has just left its clamp still carries the clamped history. FORCE_RANGE must be set before FORCE is asserted. The forced code reaches RANGE at the third decision after FORCE rises.
+
+Conversion
+----------
+
+The charge of a sample is
+
+   charge = (pedestal(RANGE) - OUT) x 3^RANGE / (9 x 0.18 V/pC)
+
+where pedestal(RANGE) is OUT of that RANGE code with no charge. The nominal gain at OUT is 1.62, 0.54 and 0.18 V/pC for RANGE 0, 1 and 2, and the full scales are 4/9, 4/3 and 4 pC, which each give 0.72 V below the pedestal.
+
+Each RANGE code has its own pedestal, because the baselines of the three stages are untrimmed and carry different offsets. A pedestal is measured as follows:
+
+1. Set FORCE_RANGE to the code while FORCE is low.
+2. Assert FORCE, with no charge at IN.
+3. Discard the first four words after FORCE is asserted, and every word whose RANGE is not the code.
+4. Take the median of OUT over the following words.
+
+The channel testbench does this for the three codes in windows of about 150 ns, then releases FORCE and converts every automatic sample with the pedestal of its own code. A single pedestal taken from the sample before a pulse would always be a range-9 sample, whose baseline carries about 9 times the servo offset and 10 times the stage offset, and applied to a range-1 peak it puts a 3-sigma error of 30% on a 1.5 pC charge. The pedestals move with process, supply and temperature (table below), so they must be measured at the operating conditions.
+
+The conversion gain is not trimmed. It rests on res_high_po and MIM values, which the process corners move, so the specification judges the charge against the formula at tt alone (channel_charge, at most 5%). The table below gives the pedestals, the range-1 gain and the charge error at every corner.
+
+.. include:: conversion.rst
+
+The peak is taken as the largest of the samples after a charge, so the sampling phase of the charge enters the figure. The inl testbench runs one phase, and five phases of the charge at tt give a range-1 INL of 0.118 to 0.687% (review_inl_phases under Known limits).
+
+.. image:: range1_transfer.png
+
+Range 1 forced, inl testbench at every sign-off corner (extracted gain core). On the left is the peak below the pedestal against the charge, and on the right each point's distance from the fitted line in % of full scale, as the inl row measures it.
+
+.. image:: channel.png
+
+The whole channel at tt (channel testbench, extracted gain core), showing the ADC samples of OUT and RANGE for the forced pedestals and then for five charges from 0.15 to 3 pC in automatic ranging. The grey trace is the unclamped range-1 filter output.
+
+.. image:: pulse_shapes.png
+
+The three filter outputs for 0.3 pC at tt (pkratio testbench, first of its five charges, extracted gain core), each divided by its own peak. The lower panel shows the difference of ranges 3 and 1 from range 9 in % of the peak.
 
 Operating conditions
 --------------------
@@ -48,7 +136,7 @@ Operating conditions
    :header-rows: 1
 
    * - Quantity
-     - Value
+     - Range
    * - supply
      - 1.71 to 1.89 V
    * - temperature
@@ -57,25 +145,152 @@ Operating conditions
      - 50 pF
    * - detector leakage
      - 10 nA to 10 uA
-   * - full scale
-     - 4 pC (range 1), 4/3 pC (range 3), 4/9 pC (range 9)
-   * - latency
-     - one clock period
+   * - highest mean photocurrent
+     - HIGHEST_MEAN_PHOTOCURRENT
+   * - charge
+     - up to 4 pC (full scale of range 1)
+   * - clock
+     - 40 MHz
+   * - ADC input
+     - 2 pF
+   * - spacing of charges
+     - at least 400 ns in every testbench
+
+The servo holds the mean of PRE, pulses included, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf (servo_pulse_rate under Known limits).
+
+Beyond full scale
+-----------------
+
+Charges above 4 pC were not run. The largest charge of any testbench is 4 pC, with range 1 forced (inl testbench), and in automatic ranging it is 3 pC (channel testbench). Charges beyond the full scale of gain 9 (0.8 pC) and of gains 9 and 3 (2 and 3 pC) were run in automatic ranging in the channel testbench. There the comparators see the clamped amplifiers, and at the four sign-off corners every sample carried the right code and a value within 3% of its range full scale (channel_ranges, 0 errors). The gain-1 stage has no clamp, and how it and the output recover from a charge above 4 pC is not known.
 
 Results
 -------
 
-The figure of every row at every corner is in the results table of the README, from one sign-off run of the CI script. Every row whose bench contains the gain core simulates it as drawn and extracted by Magic, and every other block from its schematic, as the table's Netlist column says. The gain core layout is described in the Gain core layout document. The rows not met yet, and the reasons, are listed in signoff/pending.
+Every figure below comes from one run of `signoff run signoff/pumrix.toml` by the CI script on a clean clone, at tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row simulated. "extracted gain core" is the gain core as drawn and extracted by Magic with every other block from its schematic, "schematic" is schematics alone, and "no analog netlist" is the logic. No figure in this table comes from the model, except that model_agreement compares the model with the transistors. ENC is an estimate from .noise. A row with mismatch shows the worst of its 10 fixed-seed samples, and "(missed)" marks a figure outside its limit.
 
-Figures
--------
+.. include:: results.rst
 
-.. image:: channel.png
+The drawn gain core alone is checked by `signoff run signoff/gain_core.toml` in the same CI run, with DRC, LVS against its schematic, extraction and one row of its own. Its layout is described in the Gain core layout document.
 
-The whole channel at tt: the ADC samples of OUT and the range code for the forced pedestals and five charges from 0.15 to 3 pC.
+.. include:: core_results.rst
 
-.. image:: pulse_shapes.png
+Noise
+-----
 
-The three filter outputs for 0.3 pC at tt, each normalised to its own peak.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit is an estimate from .noise. The enc testbench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain core, the bias, the 50 pF detector and 1 uA of leakage. It adds in quadrature the noise of the output buffer holding a flipped 0.5 pF capacitor into the 2 pF ADC load, from a second .noise run with its reset held off, and the sampled kT/C of the hold capacitor, and divides by the OUT9 peak gain of a transient with 0.1 pC. The servo loop is the only high-pass, so its noise below its crossover counts in full. The comparators, the clock and the range logic are not in the estimate.
 
-Both plots are drawn by tools/plots.py from the channel and pkratio runs at tt of the CI script's sign-off run of 2026-12-21 (extracted gain core, other blocks from their schematics).
+The model bench gives the same budget as four terms, fitted from block runs at each corner. The series term is the white voltage noise at IN on the 50 pF detector, the parallel term the white current noise at IN, the stage term the range-9 stage referred to PRE, and the back-end term the sampled kT/C of the hold capacitor. The model bench sets the buffer noise to zero, so its back-end term leaves out the output buffer, which the enc testbench does hold.
+
+.. include:: enc_budget.rst
+
+.. image:: enc_corners.png
+
+ENC at range 9 by corner, from the enc testbench (extracted gain core) and from the model, with the terms of the model on the right.
+
+The shares of each block within the front end and gain core come from the enc_split testbench on the schematic and are listed in the ENC at range 9 document.
+
+Power
+-----
+
+The supply power of the channel is judged as one figure, the power row of the channel testbench, in an idle window of three periods with the clock running and no charge. The power_split testbench splits that figure by block. It instantiates the channel's blocks as the pumrix subcircuit does, with the same wire estimates and the same supply, clock, detector and ADC load as the channel testbench, but feeds the VDD pin of each block through a 1 mohm shunt of its own and reads the block's current from the drop across it. The drop is about 10 uV. The testbench runs the clock in automatic ranging with no charge, which is the state of the channel's idle window, and averages over four periods from 112.5 ns.
+
+The bias row contains the reference currents that the bias cell sources into the other blocks, because they are drawn from its own VDD pin. The track-and-hold draws almost nothing from its VDD pin, because its switches are driven by the clock generator and its wells sit on a filtered node. The block currents in the Pumrix architecture are design budgets, and this table holds the simulated figures.
+
+.. include:: power_budget.rst
+
+The sum of the blocks equals the testbench's own supply power, and both are compared in the table with the power row of the channel testbench, which comes from a different run of the same circuit.
+
+Supply rejection
+----------------
+
+The specification judges supply rejection with a 20 mV square at 37 MHz on VDD, with 1 ns edges, asynchronous to the clock. The aggressor testbench runs two copies of the channel forced to range 9, one on the aggressed supply and one on a steady supply, with the same clock, controls, detector and ADC, and the aggressor row is the largest difference between their words after the square starts. The paths and the cuts that are in the design are described in the Supply rejection document.
+
+.. image:: aggressor_error.png
+
+The word of the channel on the aggressed supply less that of its twin, in electrons at range 9, at every sign-off corner (aggressor testbench, extracted gain core).
+
+Known limits
+------------
+
+Each row stands under its key in signoff/pending, and the figures are those of the CI sign-off run unless the row names another run. The crossing corners are ff_hot_low (ff, 1.71 V, 85 C, resistors and capacitors low), ss_hot_rc_low (ss, 1.71 V, 85 C, resistors and capacitors low) and ff_cold_rc_high (ff, 1.89 V, 0 C, resistors and capacitors high), which lie inside the specification's ranges but outside the sign-off corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Limit
+     - Best figure
+   * - pumrix:spec:enc
+     - ENC at range 9 misses the specification's 4000 e at ss_hot. The gain-9 stage and the output buffer take most of the 16 million e^2 that 4000 e allows, and Rf and the servo degeneration, both set by DC conditions, take 2.4 million. A narrower preamp input device, which would help INL, raises ENC to 4443 e at tt. Six attempts are recorded.
+     - 4082 e at ss_hot (estimate from .noise, extracted gain core), 3459 to 3651 e at the other corners
+   * - pumrix:spec:inl
+     - Range-1 INL misses the specification's 0.3% at tt and ss_hot. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
+     - 0.683% at tt and 0.311% at ss_hot, 0.158 to 0.220% at ss_cold and ff_cold (extracted gain core)
+   * - pumrix:spec:aggressor
+     - The 37 MHz supply square misses the specification's 3000 e at every corner. The output buffer's supply cancellation and the filtered rail of the top, flip and reset drivers took about 1 mV off at tt. The switch wells (0.63 mV in the share runs) and the rest of the buffer remain, and moving the bottom-plate drivers onto the rail would cost hold gain. Seven attempts are recorded.
+     - 3781 e at ss_cold to 4031 e at ff_cold (extracted gain core)
+   * - fault_model_circuit
+     - The second planted circuit fault, which must move a figure of the model, is not built.
+     - not built
+   * - servo_pulse_rate
+     - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. At 4 pC every 4 us (1 uA) it would rise by about 190 mV, past the top of its linear range. The slew-limited servo input, the highest mean photocurrent under Operating conditions and a baseline run that starts with the servo settled to a pulse train are not built.
+     - not run
+   * - preamp_class_ab
+     - Design review case L2. The preamp output is class A (a 0.8 mA PMOS source on a gate filtered to VDD), not the source-coupled class-AB output that the specification names. A floating-pair class-AB output held every met row at the sign-off corners, but its 4 pC PRE peak fell below proportional by more than 0.9% at two crossing corners and it raised the worst-phase INL at tt.
+     - class AB: -1.43% at ff_hot_low and -1.77% at ss_hot_rc_low against +-0.9%, worst-phase INL 0.795% at tt against 0.687% with class A
+   * - pulse_tail_corners
+     - Design review case L3. The pulse tail follows Rf Cf, which moves from 64 ns at ff_cold to 106 ns at ss_hot with the untrimmed res_high_po and MIM, so 390 ns after a charge the range-9 output is further from its baseline than the 0.2% of the peak that two 40 ns poles would leave.
+     - 390 ns after 0.3 pC, 0.30% of the peak at tt, 2.58% at ss_hot, 1.97% at ss_cold and -0.13% at ff_cold (preamp_lin, schematic)
+   * - review_preamp_loop
+     - Design review case N1. With two equal closed-loop poles, the preamp loop gain at 1/tau is about 2, so the input device's gm, which falls from 3.3 mA to about 1.25 mA of current during a 4 pC rise, reaches the pulse shape and delays the peak. A fast loop with the second pole outside it needs Rf Cf of 41.5 ns, and half Cf doubles the inner swing beyond 0.8 V while half Rf doubles its parallel noise. It is not built.
+     - peak delayed by 2.7 ns at tt, and about 4035 e at tt with half Rf
+   * - review_inl_phases
+     - Design review case N2. The inl row runs one sampling phase of the charge, which is the worst of five at tt, because five phases at four corners would take about 200 CPU minutes in CI. The other corners were not run at five phases.
+     - 0.118 to 0.687% over five phases at tt (make inl-phases, extracted gain core, before the driver rail and the buffer cascode)
+   * - review_reset_order
+     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap holds hold_gain but takes channel_charge past 5% at tt, so it waits until the range-1 gain is centred on the conversion formula.
+     - channel_charge 5.09% at tt with the overlap removed, 4.91% without
+   * - review_crossings
+     - Design review case N8. The crossing corners were run for each block's shortest testbench and for settle. The inl and channel testbenches were not run there.
+     - not run
+   * - bench_cpu
+     - The channel, inl and aggressor testbenches exceed their CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and preamp_lin, bank and settle their cap of 2 minutes (CI sign-off run, 8 runs at a time on 8 cores). Every time-out is at least three times these times.
+     - channel 667 to 759 s, inl 714 to 818 s, aggressor 821 to 1052 s, pkratio samples 59 to 88 s, preamp_lin 208 to 215 s, bank 253 to 323 s, settle 113 to 135 s
+   * - gain9_hot_crossing
+     - At ff_hot_low the gain-9 input pair sits below the 0.1 V headroom rule. Seven changes to the stages each moved the three loops apart, and a higher V_X9 tap is the route left.
+     - 0.061 and 0.057 V above V_DSAT, pkratio 2.66% there against 2% (extracted gain core, 2.12% on the schematic)
+   * - gain_tail_crossing
+     - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule.
+     - 0.058 V above V_DSAT (operating point, schematic)
+   * - servo_hot_crossing
+     - At ff_hot_low the servo mirror cascodes MQA and MQB sit below the 0.1 V headroom rule.
+     - 0.03 and 0.06 V above V_DSAT, baseline 0.62 mV there
+   * - bias_amplifier_headroom
+     - At ss_cold the bandgap amplifier's tail and pair and the VREF amplifier's tail sit below the 0.1 V headroom rule, and both tails are in triode at the two hot crossings, where V_X1 still holds.
+     - 0.055 V (tail), 0.041 V (pair) and 0.005 V (VREF tail) at ss_cold, V_X1 0.753 to 0.755 V at the hot crossings
+   * - hold_gain_hot_crossing
+     - At ff_hot_low the buffer cascode MC2 is in triode (0.091 V below V_DSAT), so the loop gain at 10 kHz is only 0.3 dB above that of the earlier buffer and hold_gain leaves its -0.2 to 0.2% band. ss_hot_rc_low and ff_cold_rc_high meet it.
+     - -0.394% at ff_hot_low, -0.166% at ss_hot_rc_low and -0.016% at ff_cold_rc_high (settle through the crossing configuration, schematic)
+   * - preamp_lin_crossings
+     - At two crossing corners the 4 pC PRE peak leaves the +-0.9% band around four times the 1 pC peak. The four sign-off corners meet it.
+     - -1.29% at ss_hot_rc_low and +1.23% at ff_cold_rc_high (preamp_lin, extracted gain core)
+   * - buffer_cascode_crossing
+     - At the crossing corners the output buffer's cascode MC2 and its input M2 sit below the 0.1 V headroom rule. At ss_cold MC2 keeps 0.21 V and M2 0.105 V.
+     - MC2 -0.091, 0.065 and 0.048 V at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high, M2 0.038 and 0.077 V at the first two (operating point of the buffer_loop circuit, schematic)
+
+Generated files
+---------------
+
+The plots and tables of this datasheet are written from the folders of a sign-off run, so a later run replaces them all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Files
+     - Command
+   * - channel.png, pulse_shapes.png, range1_transfer.png, enc_corners.png, aggressor_error.png
+     - `make plots RUN=build/signoff/pumrix/spec` (tools/plots.py)
+   * - results.rst, core_results.rst, conversion.rst, enc_budget.rst
+     - `make tables RUN=build/signoff/pumrix/spec CORE_RUN=build/signoff/gain_core/spec` (tools/results_table.py and tools/datasheet_tables.py)
+   * - power_budget.rst
+     - `make power-split` (`signoff sim signoff/pumrix.toml power_split --corner tt`), then `make power-table RUN=build/signoff/pumrix/spec` (tools/datasheet_tables.py)

@@ -174,8 +174,8 @@ def average_power_mw(time, vdd, current, start, stop):
     return np.trapezoid(power, time[inside]) / (time[inside][-1] - time[inside][0]) * 1e3
 
 
-def inl_pct(charges, peaks, full_scale=FULL_SCALE_PC):
-    """Worst distance from the least-squares line, in % of the fitted full-scale swing."""
+def inl_residuals_pct(charges, peaks, full_scale=FULL_SCALE_PC):
+    """Distance of each point from the least-squares line, in % of the fitted full-scale swing."""
     charges = np.asarray(charges, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
     if len(charges) < 3 or len(charges) != len(peaks):
@@ -183,8 +183,12 @@ def inl_pct(charges, peaks, full_scale=FULL_SCALE_PC):
     slope, offset = np.polyfit(charges, peaks, 1)
     if slope <= 0:
         raise MeasureError("output does not grow with charge")
-    residual = peaks - (slope * charges + offset)
-    return float(np.max(np.abs(residual)) / (slope * full_scale) * 100)
+    return (peaks - (slope * charges + offset)) / (slope * full_scale) * 100
+
+
+def inl_pct(charges, peaks, full_scale=FULL_SCALE_PC):
+    """Worst distance from the least-squares line, in % of the fitted full-scale swing."""
+    return float(np.max(np.abs(inl_residuals_pct(charges, peaks, full_scale))))
 
 
 def pk_spread_pct(grid, traces, pulse_starts, period=25e-9, window=250e-9):
@@ -245,8 +249,8 @@ def enc_electrons(noise_volts, gain_v_per_pc):
     return float(np.sqrt(np.sum(noise ** 2)) / gain_v_per_pc * ELECTRONS_PER_PC)
 
 
-def aggressor_error_e(loud, quiet, start, gain=GAIN_V_PER_PC):
-    """Peak difference between the range-9 words of the channel on the aggressed supply and its quiet twin.
+def aggressor_difference_e(loud, quiet, start, gain=GAIN_V_PER_PC):
+    """Sampling instants after start, and each range-9 word of the aggressed channel less its twin's, in electrons.
 
     Both channels share clock, controls and start-up, so their common drift cancels.
     """
@@ -257,8 +261,13 @@ def aggressor_error_e(loud, quiet, start, gain=GAIN_V_PER_PC):
         raise MeasureError("aggressor needs four words after its start")
     if np.any(loud.code[after] != 0) or np.any(quiet.code[after] != 0):
         raise MeasureError("aggressor run left range 9")
-    worst = np.max(np.abs(loud.value[after] - quiet.value[after]))
-    return float(electrons_from_volts(worst, gain))
+    return loud.sampled[after], electrons_from_volts(loud.value[after] - quiet.value[after], gain)
+
+
+def aggressor_error_e(loud, quiet, start, gain=GAIN_V_PER_PC):
+    """Peak difference between the range-9 words of the channel on the aggressed supply and its quiet twin."""
+    _, difference = aggressor_difference_e(loud, quiet, start, gain)
+    return float(np.max(np.abs(difference)))
 
 
 def two_pole_pulse(time, tau):

@@ -90,8 +90,8 @@ def channel(folder, vdd):
     print(f"power_mw = {power:.6g}")
 
 
-def inl(folder, vdd):
-    waves = read_wrdata(folder / "inl.dat")
+def inl_points(waves, vdd):
+    """Charge and peak of each pulse of a forced range-1 run, the peak taken from the word before the pulse."""
     words = measure.AdcWords(waves, vdd)
     pulses = measure.find_pulses(waves.scale, waves["i(vcharge)"])
     if np.any(words.code[words.sampled > pulses[0][0] - 50e-9] != 2):
@@ -105,7 +105,11 @@ def inl(folder, vdd):
             raise measure.MeasureError(f"pulse at {start * 1e9:.1f} ns lacks samples")
         pedestal = words.value[before[-1]]
         peaks.append(float(np.max(pedestal - words.value[after])))
-    charges = [charge for _, charge in pulses]
+    return [charge for _, charge in pulses], peaks
+
+
+def inl(folder, vdd):
+    charges, peaks = inl_points(read_wrdata(folder / "inl.dat"), vdd)
     for index, (charge, peak) in enumerate(zip(charges, peaks)):
         print(f"point{index}_pc = {charge:.6g}")
         print(f"point{index}_v = {peak:.6g}")
@@ -129,9 +133,15 @@ def core_shape(folder, vdd):
 def aggressor(folder, vdd):
     waves = read_wrdata(folder / "aggressor.dat")
     start, = need(read_figures(folder / "run.log"), "aggressor_start_s")
+    loud, quiet = aggressor_words(waves, vdd)
+    print(f"error_e = {measure.aggressor_error_e(loud, quiet, start):.6g}")
+
+
+def aggressor_words(waves, vdd):
+    """ADC words of the channel on the aggressed supply and of its twin on the steady one."""
     loud = measure.AdcWords(waves, vdd)
     quiet = measure.AdcWords(waves, vdd, out="v(adc_quiet)", bits=("v(range1_quiet)", "v(range0_quiet)"))
-    print(f"error_e = {measure.aggressor_error_e(loud, quiet, start):.6g}")
+    return loud, quiet
 
 
 def bank(folder, vdd):

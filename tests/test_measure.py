@@ -143,6 +143,22 @@ def test_inl_of_a_line_and_of_a_bend():
         measure.inl_pct(charges, -bent)
 
 
+def test_inl_residuals_sign_and_scale():
+    charges = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    peaks = 0.2 * charges
+    peaks[2] += 0.004
+    residuals = measure.inl_residuals_pct(charges, peaks)
+
+    # the fit through a raised middle point leaves it 0.0032 V high on a 0.8 V full scale
+    assert residuals[2] == pytest.approx(0.4, rel=1e-6)
+    assert residuals[0] == pytest.approx(-0.1, rel=1e-6)
+    assert np.sum(residuals) == pytest.approx(0.0, abs=1e-9)
+    assert measure.inl_pct(charges, peaks) == pytest.approx(0.4, rel=1e-6)
+    assert measure.inl_residuals_pct(charges, peaks, full_scale=2.0)[2] == pytest.approx(0.8, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.inl_residuals_pct(charges, peaks[:4])
+
+
 def shaped(grid, start, tau, height):
     t = np.clip(grid - start, 0, None)
     return height * (t / tau) * np.exp(1 - t / tau)
@@ -195,6 +211,27 @@ def test_aggressor_error_against_the_quiet_twin_in_both_orders():
         measure.aggressor_error_e(short, same, same.sampled[5])
     with pytest.raises(measure.MeasureError):
         measure.aggressor_error_e(same, same, same.sampled[-2])
+
+
+def test_aggressor_difference_keeps_sign_and_time():
+    count = 30
+    quiet_samples = [1.15] * count
+    loud_samples = list(quiet_samples)
+    loud_samples[22] += 0.001
+    loud_samples[25] -= 0.0005
+    loud = measure.AdcWords(synthetic_channel(loud_samples, [0] * count), VDD)
+    quiet = measure.AdcWords(synthetic_channel(quiet_samples, [0] * count), VDD)
+    instants, difference = measure.aggressor_difference_e(loud, quiet, loud.sampled[5])
+    assert len(instants) == len(difference) == len(loud) - 6
+    assert instants[0] == pytest.approx(loud.sampled[6])
+
+    # word k carries the sample of edge k + 1
+    assert difference[np.argmax(difference)] == pytest.approx(measure.electrons_from_volts(0.001), rel=1e-6)
+    assert instants[np.argmax(difference)] == pytest.approx(loud.sampled[21])
+    assert instants[np.argmin(difference)] == pytest.approx(loud.sampled[24])
+    assert np.min(difference) == pytest.approx(-measure.electrons_from_volts(0.0005), rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.aggressor_difference_e(loud, quiet, loud.sampled[-2])
 
 
 def test_bank_offsets_by_range_in_both_orders():

@@ -155,3 +155,12 @@ def test_inl_reads_each_peak_and_needs_the_whole_window(monkeypatch, tmp_path, c
     # the last charge's peak falls after the end of the run
     write_wrdata(tmp_path / "inl.dat", inl_run([100e-9, 500e-9, 900e-9], 41))
     assert post.main(["inl"]) == 1
+
+
+def test_inl_points_pair_each_charge_with_its_peak():
+    charges, peaks = post.inl_points(inl_run([100e-9, 500e-9, 900e-9], 50), 1.8)
+    assert charges == pytest.approx([0.5, 2.0, 4.0], rel=0.05)
+
+    # the words sample the pulse 25 ns apart, so each peak lies a little under gain x charge
+    assert np.array(peaks) / np.array(charges) == pytest.approx([0.18] * 3, rel=0.05)
+    assert peaks[2] > peaks[1] > peaks[0]

@@ -1,4 +1,4 @@
-"""Writes the results table of the README from a sign-off run's spec/values.csv."""
+"""Writes the results table of the README, or of the datasheet with --rst, from a sign-off run's spec/values.csv."""
 
 import argparse
 import csv
@@ -63,9 +63,8 @@ def meets(row, value):
     return ("max" not in row or value <= row["max"]) and ("min" not in row or value >= row["min"])
 
 
-def table(rows, figures, runs):
-    lines = ["| Row | Limit | Unit | Netlist | " + " | ".join(CORNERS) + " |",
-             "|---|---|---|---|" + "---|" * len(CORNERS)]
+def cells_of(rows, figures, runs):
+    lines = []
     for row in rows:
         cells = []
         for corner in CORNERS:
@@ -78,8 +77,24 @@ def table(rows, figures, runs):
             count = f" worst of {len(values)}" if len(values) > 1 else ""
             cells.append(f"{value:.4g}{mark}{count}")
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | {netlist_of(row, runs)} | "
-                     + " | ".join(cells) + " |")
+        lines.append([name, limit_text(row), row.get("unit", ""), netlist_of(row, runs)] + cells)
+    return lines
+
+
+HEADINGS = ["Row", "Limit", "Unit", "Netlist"] + list(CORNERS)
+
+
+def table(rows, figures, runs):
+    lines = ["| " + " | ".join(HEADINGS) + " |", "|---|---|---|---|" + "---|" * len(CORNERS)]
+    lines += ["| " + " | ".join(cells) + " |" for cells in cells_of(rows, figures, runs)]
+    return "\n".join(lines)
+
+
+def rst_table(rows, figures, runs, caption):
+    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
+    for cells in [HEADINGS] + cells_of(rows, figures, runs):
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines)
 
 
@@ -88,8 +103,14 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("runs", type=Path, help="the run folders of the same run (its spec/ tree)")
     parser.add_argument("configurations", nargs="+", help="limits and configuration files with [[spec]] rows")
+    parser.add_argument("--rst", metavar="CAPTION", help="write a reStructuredText list-table with this caption")
     arguments = parser.parse_args(argv)
-    print(table(rows_of(arguments.configurations), figures_of(arguments.values), arguments.runs))
+    rows = rows_of(arguments.configurations)
+    figures = figures_of(arguments.values)
+    if arguments.rst:
+        print(rst_table(rows, figures, arguments.runs, arguments.rst))
+    else:
+        print(table(rows, figures, arguments.runs))
     return 0
 
 

@@ -60,7 +60,7 @@ make channel      # the whole channel at the typical corner, through signoff
 make test         # the project's tests: measurement and model tests (pytest) and the logic benches (Icarus)
 ```
 
-`make channel CORNER=ss VDD=1.71 T=85` runs the channel at another operating point, `make enc CORNER=ff` gives the ENC estimate at range 9, `make aggressor` the supply-coupled error and `make model Q=0.5p` the model's range, peak sample and error budget for one charge. CORNER is tt, ss or ff (or a sign-off corner name), VDD lies in 1.71 to 1.89 V and T in 0 to 85 C; anything else stops with an error that names what is allowed. `make flow` runs the stock OpenROAD flow on the range logic.
+`make channel CORNER=ss VDD=1.71 T=85` runs the channel at another operating point, `make enc CORNER=ff` gives the ENC estimate at range 9, `make aggressor` the supply-coupled error and `make model Q=0.5p` the model's range, peak sample and error budget for one charge. CORNER is tt, ss or ff (or a sign-off corner name), VDD lies in 1.71 to 1.89 V and T in 0 to 85 C; anything else stops with an error that names what is allowed. `make flow` runs the stock OpenROAD flow on the range logic. `make plots RUN=build/signoff/pumrix/spec` and `make tables RUN=build/signoff/pumrix/spec` rewrite the datasheet's plots and tables from the run folders of a sign-off run, and `make power-split` followed by `make power-table` its power by block.
 
 ## Tools
 
@@ -100,7 +100,7 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the pkratio samples and the preamp_lin, bank and settle benches, which stands in signoff/pending. The same benches took about half these times in the CI run before, so the machine's speed under a full load moves them by a factor of 2. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 41 minutes. The preamp_supply and enc_split benches carry no row, so the sign-off run does not run them; the supply coupling and ENC shares in the Preamplifier linearity and ENC documents come from runs of their own, named there.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the pkratio samples and the preamp_lin, bank and settle benches, which stands in signoff/pending. The same benches took about half these times in the CI run before, so the machine's speed under a full load moves them by a factor of 2. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 41 minutes. The preamp_supply, enc_split and power_split benches carry no row, so the sign-off run does not run them; the supply coupling, ENC shares and power by block in the Preamplifier linearity and ENC documents and the datasheet come from runs of their own, named there.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
