@@ -83,7 +83,7 @@ Range decision
 
 The comparators sense the amplifier outputs A9 and A3 ahead of the RC filters, against V_TH. A clamped amplifier is therefore seen on the rising edge, while its filter output still lags inside the range. Sensing after the filter would pass a rising-edge sample of a 4 pC pulse as a valid range-9 sample reading 60% low.
 
-range_select keeps a range that was exceeded at one decision deselected at the next one as well. The filter output of an amplifier that has just left its clamp still carries the clamped history for about one period, so its first sample back in range would read low. The gain-1 amplifier carries a dummy comparator input on A1 so that the three amplifiers see the same load.
+range_select keeps a range that was exceeded at one decision deselected for the next three decisions. The filter output of an amplifier that has just left its clamp still carries the clamped history, so its first samples back in range would read low, and one decision of hold-off still leaves 1.9% of full scale (review case D1). The gain-1 amplifier carries a dummy comparator input on A1 so that the three amplifiers see the same load.
 
 FORCE and FORCE_RANGE are static and asynchronous. FORCE passes a two-stage synchroniser on clk_decide. FORCE_RANGE is taken while FORCE is low and held while it is high, so the code must be set before FORCE is asserted, and its two bits can never reach the range one decision apart. FORCE_RANGE = 3 selects gain 1. The forced code reaches RANGE at the third decision after FORCE rises.
 
