@@ -172,7 +172,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.
      - medium
      - the slow part was a split pair of closed-loop poles in the preamp; they are now equal at Rf Cf / 2, and the tail follows Rf Cf, which is untrimmed
-     - preamp_lin tail 0.30% (tt), 2.58% (ss_hot), 1.97% (ss_cold), -0.13% (ff_cold) against 0.2% for two 40 ns poles, shown in the pulse-tail plot; listed
+     - preamp_lin tail 0.30% (tt), 2.58% (ss_hot), 1.97% (ss_cold), -0.13% (ff_cold) against 0.2% for two 40 ns poles, shown in the pulse-tail plot; the spread with the passives is stated in the datasheet
    * - L4
      - The aggressor error is a 3 MHz beat of about 2.2 mV at OUT against 0.78 mV, and the ladder taps and VREF follow VDD.
      - high
@@ -236,8 +236,8 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
    * - N8
      - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
      - medium
-     - the crossing corners are in a configuration of their own and each block's shortest bench was run there (Headroom); inl, channel and settle with the residue of N4 were not run there
-     - listed in signoff/pending
+     - the crossing corners are in a configuration of their own, each block's shortest bench was run there (Headroom), and settle, inl and channel were run there too
+     - inl 0.364, 0.133 and 0.341% and channel range_errors 9, 1 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core); the misses are listed in signoff/pending
    * - N9
      - The aggressor's edge moves 2.03 ns against the sampling instant from one sample to the next, so the difference of two channels finds the peak error only to that step unless the run is about 135 samples long.
      - low
