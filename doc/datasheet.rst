@@ -129,6 +129,15 @@ The whole channel at tt (channel testbench, extracted gain core), showing the AD
 
 The three filter outputs for 0.3 pC at tt (pkratio testbench, first of its five charges, extracted gain core), each divided by its own peak. The lower panel shows the difference of ranges 3 and 1 from range 9 in % of the peak.
 
+Pulse tail
+----------
+
+The pulse decays with Rf Cf of the preamp, which is made of untrimmed res_high_po and MIM and runs from 64 ns at ff_cold to 106 ns at ss_hot. 390 ns after 0.3 pC the range-9 output is still 0.30% of its peak at tt, 2.58% at ss_hot, 1.97% at ss_cold and -0.13% at ff_cold, where two ideal 40 ns poles leave 0.2% (preamp_lin testbench, schematic). A charge that arrives on the tail of an earlier one reads that residue as part of its own peak unless the pedestal is taken from the sample just before it. Every testbench spaces its charges by at least 400 ns.
+
+.. image:: pulse_tail.png
+
+The range-9 tails after 0.3 pC at the four sign-off corners against two equal 40 ns poles (preamp_lin runs, drawn by tools/tail_plot.py).
+
 Operating conditions
 --------------------
 
