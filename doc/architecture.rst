@@ -123,6 +123,46 @@ The figures come from ``signoff sim signoff/pumrix.toml BENCH --corner tt,ss_hot
 
 The baseline_train bench starts its transient from the operating point without pulses. That is the state of a servo that ignores the pulses, so the run only has to move by the small shift that the follower leaves and by the tap's slow pull, and the bench prints shift_mv only when the drift over the last three of its 12 periods is below 0.5 mV. BASE recovers from a drop of PRE at the same 1 mV/us, so the servo reaches its baseline only some hundreds of microseconds after power-up (10 pF charged to 0.35 V by 10 nA, an estimate from the design values, not simulated).
 
+The shift grows faster than the pulse rate once the pulses come close together, and it depends on the charge of each pulse. A 0.1 pC pulse lifts PRE by about 20 mV, many times the follower's linear range, so it turns MNS off much as a 4 pC pulse does, and FY then needs some hundreds of nanoseconds to return (scratch transient at tt), during which BASE keeps rising. A small pulse therefore leaves a much larger part of its area in the servo's input than a 4 pC pulse, and the servo sources a larger part of their mean current, which lowers the baseline between them. At tt the range-9 baseline between pulses moves by 5 mV at a mean photocurrent of about 3.9 uA with 4 pC pulses (a period of 1.03 us) and of about 0.10 uA with 0.1 pC pulses (1 us), interpolated between these runs:
+
+.. list-table:: Baseline shift against pulse rate at tt (schematic, 1 uA leakage, baseline_train)
+   :header-rows: 1
+
+   * - Charge
+     - Period
+     - Mean photocurrent
+     - Shift between pulses
+   * - 4 pC
+     - 4 us
+     - 1 uA
+     - 0.443 mV
+   * - 4 pC
+     - 1.2 us
+     - 3.33 uA
+     - 3.06 mV
+   * - 4 pC
+     - 1 us
+     - 4 uA
+     - 5.33 mV
+   * - 4 pC
+     - 0.5 us
+     - 8 uA
+     - 60.6 mV
+   * - 0.1 pC
+     - 1 us
+     - 0.1 uA
+     - 4.95 mV
+   * - 0.1 pC
+     - 0.8 us
+     - 0.125 uA
+     - 7.36 mV
+   * - 0.1 pC
+     - 0.4 us
+     - 0.25 uA
+     - 28.0 mV
+
+Each row is ``signoff sim signoff/pumrix.toml baseline_train --corner tt --at charge=4p --at period=1u --at periods=48`` with its own charge and period, and with enough periods to cover 40 to 48 us. The drift over the last three periods stayed below 0.1 mV in every run except 8 uA (0.27 mV). The rate was not swept at the other corners.
+
 Range decision
 --------------
 

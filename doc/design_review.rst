@@ -101,8 +101,8 @@ Cases from a second review of the plan
    * - S3
      - The servo holds the mean of PRE, so a sustained pulse train moves the range-9 baseline up by 189 mV at 1 uA of mean photocurrent.
      - medium
-     - not built yet
-     - listed in signoff/pending
+     - a slew-limited follower of PRE ahead of the integrator, whose BASE rises by at most about 1 mV/us while a pulse holds its sink off
+     - baseline_train shift_mv 0.24 to 0.84 mV at the four corners (4 pC every 4 us, schematic)
 
 Review of the comparator sensing, range hold and pedestals
 ----------------------------------------------------------
