@@ -119,7 +119,7 @@ The pulses also move the V_X9 tap, which falls by about 0.1 mV over the train at
      - 3541 e
      - 3455 e
 
-The figures come from ``signoff sim signoff/pumrix.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 3`` for the baseline_train, baseline, servo_loop and enc benches, with the gain core extracted and every other block from its schematic. With the 2.5 us RC low-pass that the follower replaces, the CI sign-off run gave 3651, 4082, 3543 and 3459 e. The follower's gate loads PRE, and preamp_stability (69.4 to 72.5 deg) and preamp_linearity (-0.091 to 0.423%) stay within 0.02 deg and 0.007% of the CI sign-off run (preamp_loop and preamp_lin benches, same command).
+The figures come from ``signoff sim signoff/pumrix.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 3`` for the baseline_train, baseline, servo_loop and enc benches, with the gain core extracted and every other block from its schematic. With the 2.5 us RC low-pass that the follower replaces, the CI sign-off run gave 3651, 4082, 3543 and 3459 e. The follower's gate loads PRE, and preamp_stability (69.4 to 72.5 deg) and preamp_linearity (-0.091 to 0.423%) stay within 0.02 deg and 0.007% of the CI sign-off run (preamp_loop and preamp_lin benches, same command). The model bench, whose transfer fit includes the servo, now misses model_agreement at ff_cold with 1.62% against 1% (Model agreement with the slew follower).
 
 The baseline_train bench starts its transient from the operating point without pulses. That is the state of a servo that ignores the pulses, so the run only has to move by the small shift that the follower leaves and by the tap's slow pull, and the bench prints shift_mv only when the drift over the last three of its 12 periods is below 0.5 mV. BASE recovers from a drop of PRE at the same 1 mV/us, so the servo reaches its baseline only some hundreds of microseconds after power-up (10 pF charged to 0.35 V by 10 nA, an estimate from the design values, not simulated).
 
