@@ -283,3 +283,42 @@ The cascode on the buffer's first stage, the filtered rail of the top, flip and 
      - medium
      - none: the lowest crossover (69.6 MHz at ss_hot) has 67.6 degrees, and the lowest margin, 63.5 degrees, is at ff_cold with a 100 MHz crossover (buffer_loop with its current ratio corrected, Sign of the current ratio in the buffer loop bench)
      - buffer_loop 63.5 to 69.3 degrees at four corners; settle with the driver rail 0.015 to 0.083% at four corners and 0.009 to 0.071% at the crossings (schematic)
+
+Review of the slew-limited servo input
+--------------------------------------
+
+The servo's slew-limited follower was reviewed by a reviewer who had only the specification and the changed plan. The reviewer worked the cases with a Python model of the servo loop (checked against a linear loop with the slew limit removed), a noise estimate from the plan's pulse shape and a follower of its own sizing in ngspice at tt. The drawn follower, the channel and the sign-off benches were not run for the review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S4
+     - When the leakage steps from 10 uA to 10 nA, PRE falls about 217 mV and BASE follows at once, but while the servo lifts PRE back at 12 to 22 mV/us BASE can rise only at 0.7 to 1.8 mV/us. The integrator sees BASE below V_BL for 120 to 310 us, turns the source off and winds up, and PRE overshoots by up to 450 mV. OUT9 is back within 5 mV only after 235 to 594 us, against 53 to 100 us for a linear servo; a 2 uA drop overshoots by up to 60 mV at PRE.
+     - high
+     - not mended: limit the integrator's input so that it never lifts PRE faster than the follower can rise, or a pull-up on BASE that acts only when PRE stays above BASE for longer than a pulse
+     - the review's loop model only; no leakage-step bench exists, listed in signoff/pending
+   * - S5
+     - In a sustained train the baseline shift depends on the rate more than on the charge: 4.95 mV for 0.1 pC and 5.33 mV for 4 pC at a 1 us period, and 28 mV for 0.1 pC at the 400 ns spacing that the benches allow; ss_hot gives 1.9 times tt at 4 us.
+     - medium
+     - the datasheet states the shift against rate and charge at tt and the highest mean photocurrent; a follower that recovers in tens of nanoseconds (MNS held at a few nA during a pulse) is not built
+     - baseline_train at four corners (4 pC every 4 us) and its rate runs at tt; listed in signoff/pending
+   * - S6
+     - At power-up BASE climbs from 0 V to V_BL in 195 to 500 us while PRE sits 0.2 to 0.67 V high, so OUT9 is within 5 mV only after 346 to 837 us, with ranges 9 and 3 clamped until then.
+     - low
+     - none yet: the datasheet gives the start-up of the servo as an estimate of some hundreds of microseconds
+     - no servo start-up run; the startup bench covers the bias cell alone
+   * - S7
+     - With the follower, model_agreement read 1.62% at ff_cold against 1%.
+     - high
+     - the model bench now also fits four zeros over six poles, because the follower's pole made the fit of three zeros and five poles unstable at ff_cold (Model agreement with the slew follower)
+     - model 0.069 to 0.160% at four corners (extracted gain core)
+   * - S8
+     - ENC at ss_hot is 4077 e against 4000 e, and the servo source's degeneration of at most 15 kohm adds about 1300 to 1450 e at 85 C.
+     - high
+     - not mended: ENC is a listed miss with six recorded attempts
+     - enc at four corners, listed in signoff/pending
