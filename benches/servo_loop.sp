@@ -31,7 +31,6 @@ ileak in det dc 10n
 
 .control
 let pm = 0
-let fm = 0
 foreach leak 10n 10u
   alter ileak dc=$leak
   alter vprobe ac=1
@@ -58,26 +57,9 @@ foreach leak 10n 10u
   else
     let pm = min(pm, margin)
   end
-
-  * the slew follower inside the servo feeds BASE back to its own input at unity gain,
-  * so its loop gain follows from the BASE/PRE response of the same run
-  let follow = {$voltage_run}.xservo.base / {$voltage_run}.pre
-  let inner = follow / (1 - follow)
-  let inner_mag = db(inner)
-  let inner_phase = 180 / pi * cph(inner)
-  meas ac f_inner when inner_mag=0 fall=1
-  meas ac phase_inner find inner_phase when inner_mag=0 fall=1
-  let inner_margin = 180 + phase_inner
-  echo "leak $leak: follower crossover $&f_inner Hz, margin $&inner_margin"
-  if fm = 0
-    let fm = inner_margin
-  else
-    let fm = min(fm, inner_margin)
-  end
   destroy $voltage_run $current_run
 end
 echo "phase_margin_deg = $&pm"
-echo "follower_margin_deg = $&fm"
 .endc
 
 .end

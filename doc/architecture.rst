@@ -40,7 +40,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS IB_PRE IB_SRV IB_G9 IB_G3 IB_G1 IB_BUF IB_CMP9 IB_CMP3 V_BL V_X9 V_X3 V_X1 V_TH VREF
      - 1.5 mA
    * - preamp
-     - common-source low-threshold NMOS input of 3.3 mA under an NMOS cascode, folded into a wide PMOS cascode and a 4:1 NMOS mirror that gives the inversion, class-A output (0.8 mA PMOS source on a gate filtered to VDD, NMOS common-source pull-down carrying the Miller capacitors) in place of the specification's source-coupled class-AB output (review case L2), Rf 22.2 kohm with Cf 3.84 pF, Miller capacitors set for two equal closed-loop poles of Rf Cf / 2
+     - common-source low-threshold NMOS input of 3.3 mA under an NMOS cascode, folded into a wide PMOS cascode and a 4:1 NMOS mirror that gives the inversion, class-A output (0.8 mA PMOS source on a gate filtered to VDD, NMOS common-source pull-down carrying the Miller capacitors) in place of the specification's source-coupled class-AB output (review case L2), Rf 22.2 kohm with Cf 3.75 pF, Miller capacitors set for two equal closed-loop poles of Rf Cf / 2
      - VDD VSS IN PRE IB
      - 4.7 mA
    * - servo

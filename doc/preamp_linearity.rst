@@ -4,7 +4,7 @@ Preamplifier linearity and pulse shape
 The preamplifier is a transimpedance stage whose closed loop forms the two 40 ns poles of the pulse.
 Its loop transfer is Rf / (1 + s Rf Cf + s^2 Rf (Cdet + Cf) / wu), where wu is the unity-gain
 frequency of the amplifier (gm of the input device over four times the Miller capacitance, because
-of the 4:1 mirror). Rf is 22.2 kohm and Cf 3.84 pF, so Rf Cf is 85 ns at tt, and the Miller
+of the 4:1 mirror). Rf is 22.2 kohm and Cf 3.75 pF, so Rf Cf is 83 ns at tt, and the Miller
 capacitors (two of 58 um) set wu for two equal poles of Rf Cf / 2.
 
 Input swing

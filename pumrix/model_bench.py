@@ -16,7 +16,7 @@ HOLD_CAPACITANCE = 0.5e-12
 AGGRESSOR_HZ = 37e6
 FIT_BAND = (1e3, 3e8)
 STAGE_BAND = (1e4, 3e8)
-FIT_ORDERS = ((4, 6), (3, 6), (4, 5), (3, 5), (2, 4), (2, 3), (1, 3), (1, 2), (0, 2))
+FIT_ORDERS = ((3, 5), (2, 4), (2, 3), (1, 3), (1, 2), (0, 2))
 
 FRONT = """
 .include {front_end}

@@ -169,11 +169,11 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=RF L=21.3 model=res_hig
 C {lab_pin.sym} 2000 870 0 0 {name=l_RF_P sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2000 930 0 0 {name=l_RF_M sig_type=std_logic lab=IN}
 C {lab_pin.sym} 1980 900 0 0 {name=l_RF_B sig_type=std_logic lab=VSS}
-T {22.2 kohm, sets the pulse tail with CF} 2040 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=43.7 L=43.7 MF=1 spiceprefix=X}
+T {22.2 kohm, sets 0.18 V/pC at the sampled OUT peak} 2040 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 900 0 0 {name=CF model=cap_mim_m3_1 W=43.2 L=43.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 870 0 0 {name=l_CF_c0 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 2400 930 0 0 {name=l_CF_c1 sig_type=std_logic lab=IN}
-T {3.84 pF, centres 0.18 V/pC between the sampled peaks of range 9 and range 1, whose gain is about 4% higher; RF CF = 85 ns} 2440 940 0 0 0.2 0.2 {}
+T {3.75 pF, RF CF = 83 ns is twice the pole time constant} 2440 940 0 0 0.2 0.2 {}
 C {capa.sym} 0 1200 0 0 {name=Cw_IN m=1 value=0.2p}
 C {lab_pin.sym} 0 1170 0 0 {name=l_Cw_IN_p sig_type=std_logic lab=IN}
 C {lab_pin.sym} 0 1230 0 0 {name=l_Cw_IN_m sig_type=std_logic lab=VSS}

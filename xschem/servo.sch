@@ -46,6 +46,15 @@ C {lab_pin.sym} 1980 0 0 0 {name=l_MPT_G sig_type=std_logic lab=PD}
 C {lab_pin.sym} 2020 -30 0 0 {name=l_MPT_S sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2020 0 0 0 {name=l_MPT_B sig_type=std_logic lab=VDD}
 T {1.6 uA tail, raises the pair gm against its noise} 2040 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 0 0 0 {name=RLP L=250 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l_RLP_P sig_type=std_logic lab=PRE}
+C {lab_pin.sym} 2400 30 0 0 {name=l_RLP_M sig_type=std_logic lab=PRE_LP}
+C {lab_pin.sym} 2380 0 0 0 {name=l_RLP_B sig_type=std_logic lab=VSS}
+T {2.5 us with CLP, low value for its noise} 2440 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CLP model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l_CLP_c0 sig_type=std_logic lab=PRE_LP}
+C {lab_pin.sym} 2800 30 0 0 {name=l_CLP_c1 sig_type=std_logic lab=VSS}
+T {10 pF} 2840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 300 0 0 {name=MA W=12 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l_MA_D sig_type=std_logic lab=FB}
 C {lab_pin.sym} -20 300 0 0 {name=l_MA_G sig_type=std_logic lab=V_BL}
@@ -54,10 +63,10 @@ C {lab_pin.sym} 20 300 0 0 {name=l_MA_B sig_type=std_logic lab=TAIL}
 T {pair, V_BL side} 40 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 300 0 0 {name=MB W=12 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 330 0 0 {name=l_MB_D sig_type=std_logic lab=FA}
-C {lab_pin.sym} 380 300 0 0 {name=l_MB_G sig_type=std_logic lab=BASE}
+C {lab_pin.sym} 380 300 0 0 {name=l_MB_G sig_type=std_logic lab=PRE_LP}
 C {lab_pin.sym} 420 270 0 0 {name=l_MB_S sig_type=std_logic lab=SB}
 C {lab_pin.sym} 420 300 0 0 {name=l_MB_B sig_type=std_logic lab=TAIL}
-T {pair, BASE side, low threshold for the 0.35 V input} 440 340 0 0 0.2 0.2 {}
+T {pair, PRE side, low threshold for the 0.35 V input} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 300 0 0 {name=RSA L=83.33 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 270 0 0 {name=l_RSA_P sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 800 330 0 0 {name=l_RSA_M sig_type=std_logic lab=SA}
@@ -173,67 +182,3 @@ C {lab_pin.sym} 2380 900 0 0 {name=l_MPS_G sig_type=std_logic lab=GS}
 C {lab_pin.sym} 2420 870 0 0 {name=l_MPS_S sig_type=std_logic lab=SDEG}
 C {lab_pin.sym} 2420 900 0 0 {name=l_MPS_B sig_type=std_logic lab=SDEG}
 T {servo source, low threshold, own well against body effect, narrow so that GS stays below the mirror cascode at ff and 85 C} 2440 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MFT W=4 L=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l_MFT_D sig_type=std_logic lab=FT}
-C {lab_pin.sym} -20 1200 0 0 {name=l_MFT_G sig_type=std_logic lab=PD}
-C {lab_pin.sym} 20 1170 0 0 {name=l_MFT_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 1200 0 0 {name=l_MFT_B sig_type=std_logic lab=VDD}
-T {2 uA follower tail, pair in weak inversion} 40 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1200 0 0 {name=MF1 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1230 0 0 {name=l_MF1_D sig_type=std_logic lab=FY}
-C {lab_pin.sym} 380 1200 0 0 {name=l_MF1_G sig_type=std_logic lab=PRE}
-C {lab_pin.sym} 420 1170 0 0 {name=l_MF1_S sig_type=std_logic lab=FT}
-C {lab_pin.sym} 420 1200 0 0 {name=l_MF1_B sig_type=std_logic lab=FT}
-T {follower pair, PRE side, wide so that FT rises little when PRE jumps} 440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 1200 0 0 {name=MF2 W=20 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l_MF2_D sig_type=std_logic lab=FX}
-C {lab_pin.sym} 780 1200 0 0 {name=l_MF2_G sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 820 1170 0 0 {name=l_MF2_S sig_type=std_logic lab=FT}
-C {lab_pin.sym} 820 1200 0 0 {name=l_MF2_B sig_type=std_logic lab=FT}
-T {follower pair, BASE side} 840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 1200 0 0 {name=MFD W=10 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1220 1170 0 0 {name=l_MFD_D sig_type=std_logic lab=FX}
-C {lab_pin.sym} 1180 1200 0 0 {name=l_MFD_G sig_type=std_logic lab=FX}
-C {lab_pin.sym} 1220 1230 0 0 {name=l_MFD_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1220 1200 0 0 {name=l_MFD_B sig_type=std_logic lab=VSS}
-T {mirror diode, wide and low threshold, leaves the pair 0.14 V at ff and 85 C} 1240 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1200 0 0 {name=MFM W=10 L=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1620 1170 0 0 {name=l_MFM_D sig_type=std_logic lab=FY}
-C {lab_pin.sym} 1580 1200 0 0 {name=l_MFM_G sig_type=std_logic lab=FX}
-C {lab_pin.sym} 1620 1230 0 0 {name=l_MFM_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1620 1200 0 0 {name=l_MFM_B sig_type=std_logic lab=VSS}
-T {mirror, long for the gain at FY} 1640 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 1200 0 0 {name=MNS W=0.42 L=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2020 1170 0 0 {name=l_MNS_D sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 1980 1200 0 0 {name=l_MNS_G sig_type=std_logic lab=FY}
-C {lab_pin.sym} 2020 1230 0 0 {name=l_MNS_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2020 1200 0 0 {name=l_MNS_B sig_type=std_logic lab=VSS}
-T {10 nA sink of BASE at the FX level, off while a pulse holds FY low} 2040 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 1200 0 0 {name=MPU1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2420 1230 0 0 {name=l_MPU1_D sig_type=std_logic lab=RU1}
-C {lab_pin.sym} 2380 1200 0 0 {name=l_MPU1_G sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2420 1170 0 0 {name=l_MPU1_S sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2420 1200 0 0 {name=l_MPU1_B sig_type=std_logic lab=VDD}
-T {rise source, four in series for 10 nA} 2440 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1200 0 0 {name=MPU2 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2820 1230 0 0 {name=l_MPU2_D sig_type=std_logic lab=RU2}
-C {lab_pin.sym} 2780 1200 0 0 {name=l_MPU2_G sig_type=std_logic lab=PD}
-C {lab_pin.sym} 2820 1170 0 0 {name=l_MPU2_S sig_type=std_logic lab=RU1}
-C {lab_pin.sym} 2820 1200 0 0 {name=l_MPU2_B sig_type=std_logic lab=VDD}
-T {rise source} 2840 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1500 0 0 {name=MPU3 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l_MPU3_D sig_type=std_logic lab=RU3}
-C {lab_pin.sym} -20 1500 0 0 {name=l_MPU3_G sig_type=std_logic lab=PD}
-C {lab_pin.sym} 20 1470 0 0 {name=l_MPU3_S sig_type=std_logic lab=RU2}
-C {lab_pin.sym} 20 1500 0 0 {name=l_MPU3_B sig_type=std_logic lab=VDD}
-T {rise source} 40 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 1500 0 0 {name=MPU4 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=l_MPU4_D sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 380 1500 0 0 {name=l_MPU4_G sig_type=std_logic lab=PD}
-C {lab_pin.sym} 420 1470 0 0 {name=l_MPU4_S sig_type=std_logic lab=RU3}
-C {lab_pin.sym} 420 1500 0 0 {name=l_MPU4_B sig_type=std_logic lab=VDD}
-T {rise source} 440 1540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 1500 0 0 {name=CS model=cap_mim_m3_1 W=71 L=71 MF=1 spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l_CS_c0 sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 800 1530 0 0 {name=l_CS_c1 sig_type=std_logic lab=VSS}
-T {10 pF, BASE rises by 1 mV/us at most while a pulse holds MNS off} 840 1540 0 0 0.2 0.2 {}
