@@ -44,7 +44,7 @@ Leaf cells are xschem schematics. The front end, back end and channel are SPICE 
      - VDD VSS IN PRE IB
      - 4.7 mA
    * - servo
-     - slew-limited follower of PRE (10 nA into 10 pF upward), integrator OTA on its output against V_BL with a 68 pF integrating capacitor, degenerated low-threshold PMOS source into IN with its gate bypassed to VDD
+     - integrator OTA on a low-passed PRE against V_BL with a 68 pF integrating capacitor, degenerated low-threshold PMOS source into IN with its gate bypassed to VDD
      - VDD VSS PRE IN V_BL IB
      - 0.1 mA
    * - gain_core
@@ -76,92 +76,7 @@ The held-sample gain of the output buffer rests on its loop gain. The first stag
 
 The detector cathode is on IN and its anode on the negative detector bias, so photocurrent and leakage flow out of IN. The servo must source the leakage plus (V_GS - V_BL)/Rf, up to about 30 uA at the slow corner, with at most 0.45 V across its degeneration.
 
-The servo must hold the baseline of PRE between pulses at V_BL, not the mean of PRE, because the mean of a sustained pulse train lowers the baseline by the mean photocurrent times Rf (about 190 mV at OUT9 for 4 pC every 4 us). Its input is therefore a slew-limited follower that copies PRE onto BASE, and the integrator OTA compares BASE with V_BL. The follower's PMOS pair (MF1, MF2, about 2 uA) drives FY through a low-threshold NMOS mirror with a gain of 40 to 65 (AC run of a scratch copy of the follower at the four corners and ff_hot_low, schematic). FY drives the sink MNS, and a source of four long PMOS devices in series (MPU1 to MPU4) feeds about 10 nA into BASE (7 to 18 nA over the corners), which carries a 10 pF capacitor (CS). BASE follows PRE downward at once, but a pulse pulls FY to ground and turns MNS off, so BASE rises by about 1 mV/us at most, and MNS pulls it back once the pulse has passed. Each pulse then adds to the servo's input only the follower's linear range (nVt over that gain, under 1 mV) times the time that PRE spends above it, instead of its whole area Q Rf. For small signals the follower is a unity-gain loop that crosses over at 145 to 335 kHz with 74.8 to 80.3 degrees of margin, far above the servo's own crossover of 9 to 16 kHz.
-
-The pulses also move the V_X9 tap, which falls by about 0.1 mV over the train at tt (the baseline_train deck with V_X9 saved). This lowers OUT9 and partly cancels the rise that the follower leaves, so the baseline_train figure is the net of both, and at ff_cold OUT9 ends below its level without pulses.
-
-.. list-table:: Servo figures (schematic, 1 uA leakage for baseline_train)
-   :header-rows: 1
-
-   * - Row or figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - baseline_train shift between pulses, 4 pC every 4 us
-     - 0.443 mV
-     - 0.838 mV
-     - 0.584 mV
-     - 0.241 mV
-   * - its drift over the last three periods
-     - 0.030 mV
-     - 0.068 mV
-     - 0.038 mV
-     - 0.005 mV
-   * - baseline over 10 nA to 10 uA of leakage
-     - 0.15 mV
-     - 0.18 mV
-     - 0.18 mV
-     - 0.14 mV
-   * - servo_stability phase margin
-     - 85.9 deg
-     - 85.3 deg
-     - 84.9 deg
-     - 86.3 deg
-   * - follower phase margin (servo_loop)
-     - 77.4 deg
-     - 80.3 deg
-     - 80.0 deg
-     - 74.8 deg
-   * - ENC at range 9
-     - 3647 e
-     - 4077 e
-     - 3541 e
-     - 3455 e
-
-The figures come from ``signoff sim signoff/pumrix.toml BENCH --corner tt,ss_hot,ss_cold,ff_cold -j 3`` for the baseline_train, baseline, servo_loop and enc benches, with the gain core extracted and every other block from its schematic. With the 2.5 us RC low-pass that the follower replaces, the CI sign-off run gave 3651, 4082, 3543 and 3459 e. The follower's gate loads PRE, and preamp_stability (69.4 to 72.5 deg) and preamp_linearity (-0.091 to 0.423%) stay within 0.02 deg and 0.007% of the CI sign-off run (preamp_loop and preamp_lin benches, same command). The model bench, whose transfer fit includes the servo, now misses model_agreement at ff_cold with 1.62% against 1% (Model agreement with the slew follower).
-
-The baseline_train bench starts its transient from the operating point without pulses. That is the state of a servo that ignores the pulses, so the run only has to move by the small shift that the follower leaves and by the tap's slow pull, and the bench prints shift_mv only when the drift over the last three of its 12 periods is below 0.5 mV. BASE recovers from a drop of PRE at the same 1 mV/us, so the servo reaches its baseline only some hundreds of microseconds after power-up (10 pF charged to 0.35 V by 10 nA, an estimate from the design values, not simulated).
-
-The shift grows faster than the pulse rate once the pulses come close together, and it depends on the charge of each pulse. A 0.1 pC pulse lifts PRE by about 20 mV, many times the follower's linear range, so it turns MNS off much as a 4 pC pulse does, and FY then needs some hundreds of nanoseconds to return (scratch transient at tt), during which BASE keeps rising. A small pulse therefore leaves a much larger part of its area in the servo's input than a 4 pC pulse, and the servo sources a larger part of their mean current, which lowers the baseline between them. At tt the range-9 baseline between pulses moves by 5 mV at a mean photocurrent of about 3.9 uA with 4 pC pulses (a period of 1.03 us) and of about 0.10 uA with 0.1 pC pulses (1 us), interpolated between these runs:
-
-.. list-table:: Baseline shift against pulse rate at tt (schematic, 1 uA leakage, baseline_train)
-   :header-rows: 1
-
-   * - Charge
-     - Period
-     - Mean photocurrent
-     - Shift between pulses
-   * - 4 pC
-     - 4 us
-     - 1 uA
-     - 0.443 mV
-   * - 4 pC
-     - 1.2 us
-     - 3.33 uA
-     - 3.06 mV
-   * - 4 pC
-     - 1 us
-     - 4 uA
-     - 5.33 mV
-   * - 4 pC
-     - 0.5 us
-     - 8 uA
-     - 60.6 mV
-   * - 0.1 pC
-     - 1 us
-     - 0.1 uA
-     - 4.95 mV
-   * - 0.1 pC
-     - 0.8 us
-     - 0.125 uA
-     - 7.36 mV
-   * - 0.1 pC
-     - 0.4 us
-     - 0.25 uA
-     - 28.0 mV
-
-Each row is ``signoff sim signoff/pumrix.toml baseline_train --corner tt --at charge=4p --at period=1u --at periods=48`` with its own charge and period, and with enough periods to cover 40 to 48 us. The drift over the last three periods stayed below 0.1 mV in every run except 8 uA (0.27 mV). The rate was not swept at the other corners.
+The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf. At 4 pC every 4 us (1 uA) the range-9 baseline would rise by about 190 mV, past the top of its linear range. The servo's PRE input must therefore be slew-limited so that pulses hardly move its mean, and the datasheet must state the highest mean photocurrent. A slew-limited follower was built and run, with a baseline bench settled to the pulse train, and held the baseline to 0.0 to 0.73 mV at four corners, but it is not in the design, because with it the pk_spread row with mismatch failed at ff_cold (Servo follower and the mismatch run).
 
 Range decision
 --------------

@@ -101,8 +101,8 @@ Cases from a second review of the plan
    * - S3
      - The servo holds the mean of PRE, so a sustained pulse train moves the range-9 baseline up by 189 mV at 1 uA of mean photocurrent.
      - medium
-     - a slew-limited follower of PRE ahead of the integrator, whose BASE rises by at most about 1 mV/us while a pulse holds its sink off
-     - baseline_train shift_mv 0.24 to 0.84 mV at the four corners (4 pC every 4 us, schematic)
+     - a slew-limited follower ahead of the integrator was built; it is not in the design, because with it pk_spread_mismatch read 2.39% at ff_cold (Servo follower and the mismatch run)
+     - baseline_train 0.57, 0.73, 0.64 and 0.00 mV at four corners with the follower (CI sign-off run of that design); listed in signoff/pending
 
 Review of the comparator sensing, range hold and pedestals
 ----------------------------------------------------------
@@ -287,7 +287,7 @@ The cascode on the buffer's first stage, the filtered rail of the top, flip and 
 Review of the slew-limited servo input
 --------------------------------------
 
-The servo's slew-limited follower was reviewed by a reviewer who had only the specification and the changed plan. The reviewer worked the cases with a Python model of the servo loop (checked against a linear loop with the slew limit removed), a noise estimate from the plan's pulse shape and a follower of its own sizing in ngspice at tt. The drawn follower, the channel and the sign-off benches were not run for the review.
+The servo's slew-limited follower was reviewed by a reviewer who had only the specification and the changed plan. The follower did not land (S3), so these cases stand for its next version. The reviewer worked the cases with a Python model of the servo loop (checked against a linear loop with the slew limit removed), a noise estimate from the plan's pulse shape and a follower of its own sizing in ngspice at tt. The drawn follower, the channel and the sign-off benches were not run for the review.
 
 .. list-table::
    :header-rows: 1
@@ -315,8 +315,8 @@ The servo's slew-limited follower was reviewed by a reviewer who had only the sp
    * - S7
      - With the follower, model_agreement read 1.62% at ff_cold against 1%.
      - high
-     - the model bench now also fits four zeros over six poles, because the follower's pole made the fit of three zeros and five poles unstable at ff_cold (Model agreement with the slew follower)
-     - model 0.069 to 0.160% at four corners (extracted gain core)
+     - with the follower the model bench also fitted four zeros over six poles, because the follower's pole made the fit of three zeros and five poles unstable at ff_cold (Model agreement with the slew follower); without the follower the bench keeps its earlier orders
+     - model 0.073 to 0.154% at four corners with the follower (CI sign-off run of that design)
    * - S8
      - ENC at ss_hot is 4077 e against 4000 e, and the servo source's degeneration of at most 15 kohm adds about 1300 to 1450 e at 85 C.
      - high

@@ -53,23 +53,8 @@ The preamp and servo figures are from the operating point of a scratch copy of t
    * - servo source MPS
      - 0.65 V
      -
-   * - servo follower pair MF1, MF2
-     - 0.41 V, 0.41 V
-     -
-   * - servo follower tail MFT
-     - 0.54 V
-     -
-   * - servo follower mirror MFD, MFM
-     - 0.43 V, 0.43 V
-     -
-   * - servo follower sink MNS
-     - 0.30 V
-     -
-   * - servo rise source MPU4
-     - 1.12 V
-     - MPU1 to MPU3 above it work in triode as one long device
 
-At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror cascodes MQA and MQB keep only 0.03 and 0.06 V, below the 0.1 V rule, and this is not yet mended. All preamp devices keep at least 0.15 V there. The servo's slew follower was added later. Its figures above are from the operating point of the baseline_train circuit (schematic, scratch copy), where every saturated follower device keeps at least 0.27 V at the four sign-off corners and at least 0.14 V at the three crossings of tools/crossings.toml (MF2 at ff, 85 C and 1.71 V).
+At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror cascodes MQA and MQB keep only 0.03 and 0.06 V, below the 0.1 V rule, and this is not yet mended. All preamp devices keep at least 0.15 V there.
 
 Gain core
 ---------
