@@ -76,7 +76,7 @@ The held-sample gain of the output buffer rests on its loop gain. The first stag
 
 The detector cathode is on IN and its anode on the negative detector bias, so photocurrent and leakage flow out of IN. The servo must source the leakage plus (V_GS - V_BL)/Rf, up to about 30 uA at the slow corner, with at most 0.45 V across its degeneration.
 
-The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf. At 4 pC every 4 us (1 uA) the range-9 baseline would rise by about 190 mV, past the top of its linear range. The servo's PRE input must therefore be slew-limited so that pulses hardly move its mean, and the datasheet must state the highest mean photocurrent. A slew-limited follower was built and run, with a baseline bench settled to the pulse train, and held the baseline to 0.0 to 0.73 mV at four corners, but it is not in the design, because with it the pk_spread row with mismatch failed at ff_cold (Servo follower and the mismatch run).
+The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf. At 4 pC every 4 us (1 uA) the range-9 baseline would rise by about 190 mV, past the top of its linear range. The servo's PRE input must therefore be slew-limited so that pulses hardly move its mean, and the datasheet must state the highest mean photocurrent. A slew-limited follower was built and run, with a baseline bench settled to the pulse train, and held the baseline within 0.73 mV at four corners, but it is not in the design, because with it the pk_spread row with mismatch failed at ff_cold (Servo follower and the mismatch run).
 
 Range decision
 --------------

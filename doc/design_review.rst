@@ -102,7 +102,7 @@ Cases from a second review of the plan
      - The servo holds the mean of PRE, so a sustained pulse train moves the range-9 baseline up by 189 mV at 1 uA of mean photocurrent.
      - medium
      - a slew-limited follower ahead of the integrator was built; it is not in the design, because with it pk_spread_mismatch read 2.39% at ff_cold (Servo follower and the mismatch run)
-     - baseline_train 0.57, 0.73, 0.64 and 0.00 mV at four corners with the follower (CI sign-off run of that design); listed in signoff/pending
+     - baseline_train 0.57, 0.73, 0.64 and 0.001 mV at four corners with the follower (CI sign-off run of that design); listed in signoff/pending
 
 Review of the comparator sensing, range hold and pedestals
 ----------------------------------------------------------
