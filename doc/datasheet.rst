@@ -155,7 +155,7 @@ Operating conditions
    * - detector leakage
      - 10 nA to 10 uA
    * - highest mean photocurrent
-     - 3.9 uA in charges of 4 pC, 0.10 uA in charges of 0.1 pC (tt)
+     - about 26 nA (estimate, see below)
    * - charge
      - up to 4 pC (full scale of range 1)
    * - clock
@@ -165,45 +165,7 @@ Operating conditions
    * - spacing of charges
      - at least 400 ns in every testbench
 
-The servo senses PRE through a slew-limited follower, so a charge far above the baseline reaches the servo only for the short time in which the follower is in its linear range. The highest mean photocurrent is the one at which the range-9 baseline between charges has moved by the 5 mV that the specification allows over the leakage range. The follower needs some hundreds of nanoseconds to recover after any charge, so a small charge leaves a larger part of its area in the servo's input than a large one, and the figure depends on the charge.
-
-.. list-table:: range-9 baseline between charges against no charges, at the same 1 uA leakage (baseline_train testbench, tt, schematic)
-   :header-rows: 1
-
-   * - Charge
-     - Period
-     - Mean photocurrent
-     - Baseline shift
-   * - 4 pC
-     - 4 us
-     - 1 uA
-     - 0.44 mV
-   * - 4 pC
-     - 1.2 us
-     - 3.33 uA
-     - 3.06 mV
-   * - 4 pC
-     - 1 us
-     - 4 uA
-     - 5.33 mV
-   * - 4 pC
-     - 0.5 us
-     - 8 uA
-     - 60.6 mV
-   * - 0.1 pC
-     - 1 us
-     - 0.1 uA
-     - 4.95 mV
-   * - 0.1 pC
-     - 0.8 us
-     - 0.125 uA
-     - 7.36 mV
-   * - 0.1 pC
-     - 0.4 us
-     - 0.25 uA
-     - 28.0 mV
-
-The baseline_train row holds 4 pC every 4 us to 5 mV at every sign-off corner (0.24 to 0.84 mV). The follower's pull-up charges its 10 pF node with about 10 nA, so after power-up the servo needs some hundreds of microseconds to reach its baseline. This is an estimate from the component values, and no start-up run of the servo was made.
+The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf, which the range-9 stage multiplies. At 4 pC every 4 us (1 uA) the range-9 baseline moves by about 190 mV, so the highest mean photocurrent at which it stays within the 5 mV that the specification allows over the leakage range is about 26 nA. This is an estimate from Rf and the range-9 gain (design review case S3), not a run. A slew-limited servo input that held 4 pC every 4 us within 0.73 mV was built and run, but it is not in the design (servo_pulse_rate under Known limits).
 
 Beyond full scale
 -----------------
