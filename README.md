@@ -92,7 +92,7 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | flow/ | OpenROAD flow configuration for range_select |
 | tests/ | pytest tests, logic benches, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc/ | architecture, datasheet, design review, design failures (doc/failures) and attempts at missed limits (doc/attempts) |
+| doc/ | architecture, datasheet, design review, planted faults, release readiness, design failures (doc/failures) and attempts at missed limits (doc/attempts) |
 
 ## CI
 
