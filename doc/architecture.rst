@@ -229,6 +229,6 @@ Every bench is a plain ngspice deck in benches/ run by signoff at the corners tt
    * - power_split
      - the channel's blocks each on a 1 mohm shunt from the supply, clock running, no charge; each block's mean current and power (no row)
    * - model
-     - block runs, the Python model, and a transistor run of the range-9 peak sample; error_pct
+     - block runs, the Python model, and a transistor run of the range-9 peak sample; error_pct, and transistor_gain_error_pct against the conversion formula at tt
    * - logic, flow
      - Icarus self-checking and reset benches; the stock OpenROAD flow on sky130hd
