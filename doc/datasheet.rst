@@ -230,62 +230,56 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - Limit
      - Best figure
    * - pumrix:spec:enc
-     - ENC at range 9 misses the specification's 4000 e at ss_hot. The gain-9 stage and the output buffer take most of the 16 million e^2 that 4000 e allows, and Rf and the servo degeneration, both set by DC conditions, take 2.4 million. A narrower preamp input device, which would help INL, raises ENC to 4443 e at tt. Six attempts are recorded.
+     - ENC at range 9 misses the specification's 4000 e at ss_hot. The gain-9 stage and the output buffer take most of the 16 million e^2 that 4000 e allows, and Rf and the servo source's degeneration, both set by DC conditions, take about 2.4 million. A narrower preamp input device, which would help INL, raises ENC to 4443 e at tt. Six attempts are recorded.
      - 4082 e at ss_hot (estimate from .noise, extracted gain core), 3459 to 3651 e at the other corners
    * - pumrix:spec:inl
-     - Range-1 INL misses the specification's 0.3% at tt and ss_hot. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
-     - 0.683% at tt and 0.311% at ss_hot, 0.158 to 0.220% at ss_cold and ff_cold (extracted gain core)
+     - Range-1 INL misses the specification's 0.3%. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse, and the figure depends on the phase of the charge against the clock. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
+     - 0.683% at tt and 0.311% at ss_hot at the sign-off phase, 0.158 to 0.220% at ss_cold and ff_cold (extracted gain core); 0.663 to 0.827% at the worst of five phases
    * - pumrix:spec:aggressor
-     - The 37 MHz supply square misses the specification's 3000 e at every corner. The output buffer's supply cancellation and the filtered rail of the top, flip and reset drivers took about 1 mV off at tt. The switch wells (0.63 mV in the share runs) and the rest of the buffer remain, and moving the bottom-plate drivers onto the rail would cost hold gain. Seven attempts are recorded.
+     - The 37 MHz supply square misses the specification's 3000 e at every corner. The output buffer's supply cancellation and the filtered rail of the top, flip and reset drivers took about 1 mV off at tt. The switch wells and the rest of the buffer remain, moving the bottom-plate drivers onto the rail would cost hold gain, and a bias amplifier with more headroom raised it. Seven attempts are recorded.
      - 3781 e at ss_cold to 4031 e at ff_cold (extracted gain core)
-   * - fault_model_circuit
-     - The second planted circuit fault, which must move a figure of the model, is not built.
-     - not built
-   * - servo_pulse_rate
-     - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. At 4 pC every 4 us (1 uA) it would rise by about 190 mV, past the top of its linear range. The slew-limited servo input, the highest mean photocurrent under Operating conditions and a baseline run that starts with the servo settled to a pulse train are not built.
-     - not run
    * - preamp_class_ab
-     - Design review case L2. The preamp output is class A (a 0.8 mA PMOS source on a gate filtered to VDD), not the source-coupled class-AB output that the specification names. A floating-pair class-AB output held every met row at the sign-off corners, but its 4 pC PRE peak fell below proportional by more than 0.9% at two crossing corners and it raised the worst-phase INL at tt.
-     - class AB: -1.43% at ff_hot_low and -1.77% at ss_hot_rc_low against +-0.9%, worst-phase INL 0.795% at tt against 0.687% with class A
-   * - pulse_tail_corners
-     - Design review case L3. The pulse tail follows Rf Cf, which moves from 64 ns at ff_cold to 106 ns at ss_hot with the untrimmed res_high_po and MIM, so 390 ns after a charge the range-9 output is further from its baseline than the 0.2% of the peak that two 40 ns poles would leave.
-     - 390 ns after 0.3 pC, 0.30% of the peak at tt, 2.58% at ss_hot, 1.97% at ss_cold and -0.13% at ff_cold (preamp_lin, schematic)
+     - Design review case L2. The preamp output is class A (a 0.8 mA PMOS source on a gate filtered to VDD), not the source-coupled class-AB output that the specification names. Floating-pair class-AB outputs either coupled the supply into PRE or missed preamp_linearity at two crossing corners, and raised the worst-phase INL. Three attempts are recorded.
+     - class AB: -1.43% at ff_hot_low and -1.77% at ss_hot_rc_low against +-0.9%, worst-phase INL at tt 0.795% against 0.687% with class A
    * - review_preamp_loop
-     - Design review case N1. With two equal closed-loop poles, the preamp loop gain at 1/tau is about 2, so the input device's gm, which falls from 3.3 mA to about 1.25 mA of current during a 4 pC rise, reaches the pulse shape and delays the peak. A fast loop with the second pole outside it needs Rf Cf of 41.5 ns, and half Cf doubles the inner swing beyond 0.8 V while half Rf doubles its parallel noise. It is not built.
-     - peak delayed by 2.7 ns at tt, and about 4035 e at tt with half Rf
+     - Design review case N1. With two equal closed-loop poles the preamp's loop gain at 1/tau is about 2, so the input device's gm, which falls during a 4 pC rise, reaches the pulse shape and delays the peak. A fast loop with the second pole outside it needs Rf Cf of about 41.5 ns, and halving Cf or Rf breaks the PRE swing or the ENC. It is not built.
+     - peak delayed by 2.7 ns at tt for 4 pC against 1 pC
    * - review_inl_phases
-     - Design review case N2. The inl row runs one sampling phase of the charge, which is the worst of five at tt, because five phases at four corners would take about 200 CPU minutes in CI. The other corners were not run at five phases.
-     - 0.118 to 0.687% over five phases at tt (make inl-phases, extracted gain core, before the driver rail and the buffer cascode)
+     - Design review case N2. The inl row runs one phase of the charge, because five phases at four corners would take about 200 CPU minutes in CI. make inl-phases runs five. At tt phase 0 is the worst, at the other corners it is not, so the row understates the INL there.
+     - worst of five phases 0.669% (ss_hot), 0.827% (ss_cold), 0.663% (ff_cold), and 0.687% at tt before the driver rail and the buffer cascode (signoff sim of the inl bench with --at phase, extracted gain core)
    * - review_reset_order
-     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap holds hold_gain but takes channel_charge past 5% at tt, so it waits until the range-1 gain is centred on the conversion formula.
-     - channel_charge 5.09% at tt with the overlap removed, 4.91% without
-   * - review_crossings
-     - Design review case N8. The crossing corners were run for each block's shortest testbench and for settle. The inl and channel testbenches were not run there.
-     - not run
+     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain,.
+     - channel_charge 5.09% at tt with the overlap removed
    * - bench_cpu
-     - The channel, inl and aggressor testbenches exceed their CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and preamp_lin, bank and settle their cap of 2 minutes (CI sign-off run, 8 runs at a time on 8 cores). Every time-out is at least three times these times.
-     - channel 667 to 759 s, inl 714 to 818 s, aggressor 821 to 1052 s, pkratio samples 59 to 88 s, preamp_lin 208 to 215 s, bank 253 to 323 s, settle 113 to 135 s
+     - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and enc, preamp_lin, bank and settle their cap of 2 minutes. Every time-out is at least three times the loaded time.
+     - channel 883 to 1011 s, inl 895 to 997 s, aggressor 845 to 1019 s, pkratio samples 63 to 95 s, enc 212 to 215 s, preamp_lin 209 to 245 s, bank 240 to 286 s, settle 141 to 150 s
    * - gain9_hot_crossing
-     - At ff_hot_low the gain-9 input pair sits below the 0.1 V headroom rule. Seven changes to the stages each moved the three loops apart, and a higher V_X9 tap is the route left.
-     - 0.061 and 0.057 V above V_DSAT, pkratio 2.66% there against 2% (extracted gain core, 2.12% on the schematic)
+     - At ff_hot_low the gain-9 input pair sits below the 0.1 V headroom rule. Seven changes to the stages each moved the three loops apart, and a higher V_X9 tap is the route left. Three attempts are recorded.
+     - 0.061 and 0.057 V above V_DSAT, pkratio 2.66% there against 2% (extracted gain core)
    * - gain_tail_crossing
      - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule.
      - 0.058 V above V_DSAT (operating point, schematic)
    * - servo_hot_crossing
-     - At ff_hot_low the servo mirror cascodes MQA and MQB sit below the 0.1 V headroom rule.
+     - At ff_hot_low the servo integrator's mirror cascodes MQA and MQB sit below the 0.1 V headroom rule.
      - 0.03 and 0.06 V above V_DSAT, baseline 0.62 mV there
    * - bias_amplifier_headroom
-     - At ss_cold the bandgap amplifier's tail and pair and the VREF amplifier's tail sit below the 0.1 V headroom rule, and both tails are in triode at the two hot crossings, where V_X1 still holds.
-     - 0.055 V (tail), 0.041 V (pair) and 0.005 V (VREF tail) at ss_cold, V_X1 0.753 to 0.755 V at the hot crossings
+     - At ss_cold the bandgap amplifier's tail and pair and the VREF amplifier's tail sit below the 0.1 V headroom rule, and both tails are in triode at the two hot crossings, where V_X1 still holds. A two-stage amplifier on a PMOS pair gave every device its margin but raised the aggressor error. Three attempts are recorded.
+     - 0.055 V (tail), 0.041 V (pair) and 0.005 V (VREF tail) at ss_cold; with the two-stage amplifier 0.108 V or more, but aggressor 4187 e at tt against 3911 e
    * - hold_gain_hot_crossing
-     - At ff_hot_low the buffer cascode MC2 is in triode (0.091 V below V_DSAT), so the loop gain at 10 kHz is only 0.3 dB above that of the earlier buffer and hold_gain leaves its -0.2 to 0.2% band. ss_hot_rc_low and ff_cold_rc_high meet it.
-     - -0.394% at ff_hot_low, -0.166% at ss_hot_rc_low and -0.016% at ff_cold_rc_high (settle through the crossing configuration, schematic)
+     - At ff_hot_low the buffer cascode MC2 is in triode, so hold_gain leaves its -0.2 to 0.2% band there. ss_hot_rc_low and ff_cold_rc_high meet it.
+     - -0.394% at ff_hot_low (settle through the crossing configuration, schematic)
    * - preamp_lin_crossings
      - At two crossing corners the 4 pC PRE peak leaves the +-0.9% band around four times the 1 pC peak. The four sign-off corners meet it.
      - -1.29% at ss_hot_rc_low and +1.23% at ff_cold_rc_high (preamp_lin, extracted gain core)
    * - buffer_cascode_crossing
-     - At the crossing corners the output buffer's cascode MC2 and its input M2 sit below the 0.1 V headroom rule. At ss_cold MC2 keeps 0.21 V and M2 0.105 V.
-     - MC2 -0.091, 0.065 and 0.048 V at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high, M2 0.038 and 0.077 V at the first two (operating point of the buffer_loop circuit, schematic)
+     - At the crossing corners the output buffer's cascode MC2 and its input M2 sit below the 0.1 V headroom rule.
+     - MC2 -0.091, 0.065 and 0.048 V at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high, M2 0.038 and 0.077 V at the first two (operating point, schematic)
+   * - channel_crossings
+     - At the crossing corners the channel gives range errors: range-9 words on the edges of a pulse or near the top of range 9 read 3 to 13% of the range-9 full scale off, and one word at ff_hot_low carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.6 to 15.7% off the formula and the supply power reaches 33.1 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
+     - channel_ranges 9, 1 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
+   * - servo_pulse_rate
+     - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. A slew-limited follower ahead of the integrator held the baseline under a train of 4 pC every 4 us within 0.73 mV at every corner, but with it the pk_spread row with mismatch failed at ff_cold, so it is not in the design. Its review cases S4 to S6 (integrator wind-up on a leakage drop, the rate dependence for small charges, start-up of some hundreds of microseconds) are open for its next version.
+     - about 190 mV at OUT9 for 4 pC every 4 us (estimate), 0.001 to 0.73 mV with the follower, whose run gave pk_spread_mismatch 2.39% at ff_cold
 
 Generated files
 ---------------

@@ -25,7 +25,7 @@ Each planted fault is a patch in tests/faults that the sign-off command applies 
      - gain_core (layout)
      - one of the four range-3 filter units left out of the drawn filter array
      - lvs of the gain core configuration
-     - no match
+     - no match (a filter MIM of 1901 um2 in the schematic against 1425.7 um2 in the layout)
    * - range_hold_one
      - range_select (logic)
      - an exceeded range held off for one decision instead of three
@@ -58,4 +58,4 @@ The preamp's feedback capacitor sets the charge gain and, with Rf, the pulse's t
 
 The transistor run of the same bench moves with it (transistor_gain_error_pct from -0.42% to -39.27%), so model_agreement still holds (0.08% clean, 0.39% with the fault) and cannot catch this slip. The conversion_gain row holds the transistor run's range-9 peak sample to the conversion formula within 5% at tt, which is the corner where the specification bounds the charge error of the whole channel. Note that the preamp's loop does not catch it either, because a larger Cf raises the phase margin (preamp_loop at tt, 71.3 deg clean, 122.3 deg with the fault), and neither does a missing Miller unit, which also raises it (76.2 deg at tt).
 
-The other figures in the first table are from the sign-off run of the CI script on a clean clone, whose faults section gives them, except that of filter_unit_left_off, which is from the gain core configuration's own run.
+The figures in the first table are from the faults sections of the sign-off run of the CI script on a clean clone, for both configurations.

@@ -23,17 +23,17 @@ These rows are measured and missed, with at least three recorded attempts and th
      - Why it is out of reach
    * - enc
      - 4000 e
-     - ENC_FIGURE
+     - 4082 e at ss_hot (3459 to 3651 e elsewhere)
      - six (ENC, attempts 1 to 6)
      - the gain-9 stage and the output buffer take most of the noise power that 4000 e allows, and the input device that would lower the INL raises ENC to 4443 e at tt
    * - inl
      - 0.3%
-     - INL_FIGURE
+     - 0.683% at tt and 0.311% at ss_hot at the sign-off phase, 0.663 to 0.827% at the worst of five phases
      - seven (Range-1 INL, attempts 1 to 7)
      - the 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak, and the overdrive that removes the shift takes ENC or preamp_linearity past its limit
    * - aggressor
      - 3000 e
-     - AGGRESSOR_FIGURE
+     - 3781 to 4031 e
      - seven (Supply aggressor, attempts 1 to 7)
      - after the buffer's supply cancellation and the filtered driver rail, the switch wells and the rest of the buffer remain, the bottom-plate drivers on the rail cost hold gain, and a bias amplifier with more headroom raised the error
 

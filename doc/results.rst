@@ -127,10 +127,10 @@
      - >= 60
      - deg
      - schematic
-     - 63.91
-     - 66.2
-     - 68.04
-     - 60.71
+     - 66.06
+     - 67.56
+     - 69.3
+     - 63.49
    * - bias_startup
      - <= 5
      - us
@@ -203,3 +203,11 @@
      - -0.002906
      - 0.03446
      - -0.1057
+   * - conversion_gain
+     - >= -5 and <= 5
+     - %
+     - extracted gain core
+     - -0.4167
+     -
+     -
+     -

@@ -16,7 +16,7 @@ The charge of a sample is (pedestal(RANGE) − OUT) × 3^RANGE / (9 × 0.18 V/pC
 
 ## Results
 
-Every figure below is from the sign-off run of the CI script on a clean clone, 2026-12-21, which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row's runs simulated: "extracted gain core" is the gain core as drawn and extracted by Magic, with every other block from its schematic, "schematic" is schematics alone and "no analog netlist" is the logic. A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes these tables from the run's spec/values.csv and its run folders. Rows marked missed stand in signoff/pending with their reasons.
+Every figure below is from the sign-off run of the CI script on a clean clone, 2026-12-21 (the second of the day), which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row's runs simulated: "extracted gain core" is the gain core as drawn and extracted by Magic, with every other block from its schematic, "schematic" is schematics alone and "no analog netlist" is the logic. A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes these tables from the run's spec/values.csv and its run folders. Rows marked missed stand in signoff/pending with their reasons.
 
 | Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below is from the sign-off run of the CI script on a clean clone, 2
 | servo_stability | >= 45 | deg | extracted gain core | 77.78 | 77.47 | 77.66 | 78.02 |
 | preamp_stability | >= 60 | deg | extracted gain core | 71.3 | 72.55 | 72.45 | 69.41 |
 | gain_stability | >= 60 | deg | schematic | 73.61 | 73.89 | 72.94 | 73.78 |
-| buffer_stability | >= 60 | deg | schematic | 63.91 | 66.2 | 68.04 | 60.71 |
+| buffer_stability | >= 60 | deg | schematic | 66.06 | 67.56 | 69.3 | 63.49 |
 | bias_startup | <= 5 | us | schematic | 0.2077 | 0.2251 | 0.2159 | 0.192 |
 | model_agreement | <= 1 | % | extracted gain core | 0.07712 | 0.1057 | 0.1661 | 0.1291 |
 | logic_bench | <= 0 | count | no analog netlist | 0 |  |  |  |
@@ -44,6 +44,7 @@ Every figure below is from the sign-off run of the CI script on a clean clone, 2
 | preamp_linearity | >= -0.9 and <= 0.9 | % | extracted gain core | 0.1063 | 0.05223 | -0.09818 | 0.4168 |
 | bank_offset | <= 0.26 | mV | schematic | 0.0207 | 0.01995 | 0.01602 | 0.04871 |
 | hold_gain | >= -0.2 and <= 0.2 | % | schematic | -0.07236 | -0.002906 | 0.03446 | -0.1057 |
+| conversion_gain | >= -5 and <= 5 | % | extracted gain core | -0.4167 |  |  |  |
 
 The drawn gain core alone (signoff/gain_core.toml, SIGNOFF PASS in the same CI run: DRC 0 errors, LVS match, 165,396 um2):
 
@@ -104,23 +105,23 @@ Wall-clock seconds of each single-threaded run in the sign-off run of the CI scr
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 1039 s | 821 s | 879 s | 1052 s |
-| bank | 306 s | 253 s | 261 s | 323 s |
-| baseline | 25 s | 21 s | 27 s | 25 s |
+| aggressor | 1019 s | 845 s | 860 s | 998 s |
+| bank | 286 s | 240 s | 245 s | 265 s |
+| baseline | 27 s | 24 s | 24 s | 24 s |
 | buffer_loop | 1 s | 1 s | 1 s | 1 s |
-| channel | 741 s | 667 s | 673 s | 759 s |
-| enc | 110 s | 107 s | 112 s | 107 s |
+| channel | 986 s | 883 s | 921 s | 1011 s |
+| enc | 212 s | 213 s | 215 s | 212 s |
 | flow |  |  |  |  |
-| gain_loop | 20 s | 19 s | 19 s | 19 s |
-| inl | 818 s | 714 s | 743 s | 817 s |
+| gain_loop | 18 s | 18 s | 19 s | 19 s |
+| inl | 986 s | 895 s | 916 s | 997 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 78 s, samples 59 to 67 s | 76 s, samples 64 to 78 s | 70 s, samples 70 to 88 s | 68 s, samples 72 to 84 s |
-| preamp_lin | 208 s | 213 s | 215 s | 214 s |
-| preamp_loop | 96 s | 84 s | 106 s | 96 s |
-| servo_loop | 24 s | 27 s | 29 s | 24 s |
-| settle | 118 s | 113 s | 118 s | 135 s |
-| startup | 2 s | 3 s | 3 s | 3 s |
+| pkratio | 93 s, samples 63 to 86 s | 89 s, samples 67 to 84 s | 91 s, samples 75 to 94 s | 91 s, samples 83 to 95 s |
+| preamp_lin | 230 s | 245 s | 234 s | 209 s |
+| preamp_loop | 92 s | 84 s | 106 s | 89 s |
+| servo_loop | 22 s | 20 s | 28 s | 23 s |
+| settle | 145 s | 141 s | 142 s | 150 s |
+| startup | 2 s | 2 s | 2 s | 2 s |
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| core_shape | 33 s | 31 s | 34 s | 33 s |
+| core_shape | 67 s | 69 s | 66 s | 67 s |
