@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from pumrix import measure  # noqa: E402
 from pumrix.waveform import WaveformError, need, read_figures  # noqa: E402
+from results_table import list_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 MODEL_TERMS = (("series", "model, series noise at IN"), ("parallel", "model, parallel noise at IN"),
@@ -16,14 +17,6 @@ MODEL_TERMS = (("series", "model, series noise at IN"), ("parallel", "model, par
 BLOCKS = (("bias", "bias and references"), ("preamp", "preamp"), ("servo", "servo"), ("gain", "gain core"),
           ("comparators", "comparators 9 and 3"), ("track", "track-and-hold"), ("buffer", "output buffer"),
           ("clock", "clock generator and switch drivers"), ("logic", "range_select"))
-
-
-def list_table(caption, rows):
-    lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for cells in rows:
-        lines.append(f"   * - {cells[0]}")
-        lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
-    return "\n".join(lines)
 
 
 def electrons(volts, gain_v_per_pc):

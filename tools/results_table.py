@@ -90,12 +90,17 @@ def table(rows, figures, runs):
     return "\n".join(lines)
 
 
-def rst_table(rows, figures, runs, caption):
+def list_table(caption, rows):
+    """A reStructuredText list-table whose first row is the heading."""
     lines = [f".. list-table:: {caption}", "   :header-rows: 1", ""]
-    for cells in [HEADINGS] + cells_of(rows, figures, runs):
+    for cells in rows:
         lines.append(f"   * - {cells[0]}")
         lines += [f"     - {cell}".rstrip() for cell in cells[1:]]
     return "\n".join(lines)
+
+
+def rst_table(rows, figures, runs, caption):
+    return list_table(caption, [HEADINGS] + cells_of(rows, figures, runs))
 
 
 def main(argv=None):
