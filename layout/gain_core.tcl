@@ -432,7 +432,7 @@ foreach stage {9 3 1} {
     # bridge across the gain-1 input chain, whose inner nodes would delay the onset of range 1
     if {$stage == 1} { mim 2.1 [nets $stage {SUM PRE}] }
 
-    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 2.0} 1 {11 11 11 11 11 11 11 6.0}} $stage] {
+    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 2.0} 1 {11 11 11 11 11 11 11 6.7}} $stage] {
         mim $size [nets $stage {COMP DRIVE}]
     }
     bus
@@ -462,7 +462,7 @@ foreach stage {9 3 1} {
         resistor_row 0p35 12.8 [nets $stage {VSS KNEE}]
     }
     mos_row nfet_01v8 600 0.25 30 [nets $stage {LIMIT LIMIT_BIAS VSS VSS}]
-    mos_row pfet_01v8 10 0.5 1 [nets $stage {LIMIT_BIAS PBIAS VDD VDD}]
+    mos_row pfet_01v8 20 0.5 2 [nets $stage {LIMIT_BIAS PBIAS VDD VDD}]
     mos_row nfet_01v8 16 0.25 1 [nets $stage {LIMIT_BIAS LIMIT_BIAS VSS VSS}]
     bus
 

@@ -180,11 +180,11 @@ C {lab_pin.sym} 540 170 0 0 {name=l49 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 500 200 0 0 {name=l50 sig_type=std_logic lab=LIMIT_BIAS}
 C {lab_pin.sym} 540 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {caps the second stage near 1.2 mA, triode below that} 580 240 0 0 0.2 0.2 {}
+T {caps the second stage near 2.4 mA, deep triode below that} 580 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MLB_1
-W=10
+W=20
 L=0.5
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -193,7 +193,7 @@ C {lab_pin.sym} 800 230 0 0 {name=l53 sig_type=std_logic lab=LIMIT_BIAS}
 C {lab_pin.sym} 760 200 0 0 {name=l54 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 800 170 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {limit replica current} 840 240 0 0 0.2 0.2 {}
+T {limit replica, 80 uA: the limit sits far above the load current, so ML stays in deep triode through in-range pulses} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MLR_1
 W=16
 L=0.25
@@ -382,10 +382,10 @@ mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l129 sig_type=std_logic lab=IN8}
 C {lab_pin.sym} 0 830 0 0 {name=l130 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=6.0 L=6.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l132 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=DRIVE}
-T {part unit for the 4/11 feedback factor} 320 840 0 0 0.2 0.2 {}
+T {part unit for the 4/11 feedback factor, trimmed on the extracted core in the channel's loads so gain 1 keeps time with gain 9} 320 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 520 800 0 0 {name=RG0_1
 L=9.65
 model=res_high_po_1p41

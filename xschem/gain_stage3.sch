@@ -180,11 +180,11 @@ C {lab_pin.sym} 540 170 0 0 {name=l49 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 500 200 0 0 {name=l50 sig_type=std_logic lab=LIMIT_BIAS}
 C {lab_pin.sym} 540 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {caps the second stage near 1.2 mA, triode below that} 580 240 0 0 0.2 0.2 {}
+T {caps the second stage near 2.4 mA, deep triode below that} 580 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MLB_3
-W=10
+W=20
 L=0.5
-nf=1
+nf=2
 mult=1
 model=pfet_01v8
 spiceprefix=X
@@ -193,7 +193,7 @@ C {lab_pin.sym} 800 230 0 0 {name=l53 sig_type=std_logic lab=LIMIT_BIAS}
 C {lab_pin.sym} 760 200 0 0 {name=l54 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 800 170 0 0 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 800 200 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {limit replica current} 840 240 0 0 0.2 0.2 {}
+T {limit replica, 80 uA: the limit sits far above the load current, so ML stays in deep triode through in-range pulses} 840 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MLR_3
 W=16
 L=0.25
