@@ -432,7 +432,7 @@ foreach stage {9 3 1} {
     # bridge across the gain-1 input chain, whose inner nodes would delay the onset of range 1
     if {$stage == 1} { mim 2.1 [nets $stage {SUM PRE}] }
 
-    foreach size [dict get {9 {11 9.8} 3 {11 11 11 11 11 2.0} 1 {11 11 11 11 11 11 11 6.7}} $stage] {
+    foreach size [dict get {9 {11.4 10.6} 3 {11.4 11.4 11.4 11.4 11.4 2.8} 1 {11.4 11.4 11.4 11.4 11.4 11.4 11.4 7.3}} $stage] {
         mim $size [nets $stage {COMP DRIVE}]
     }
     bus
@@ -442,9 +442,9 @@ foreach stage {9 3 1} {
     mos_row nfet_01v8 8 1 1 [nets $stage {PBIAS IB VSS VSS}]
     mos_row nfet_01v8 8 1 1 [nets $stage {PTAIL IB VSS VSS}]
     mos_row pfet_01v8 10 0.5 1 [nets $stage {PBIAS PBIAS VDD VDD}]
-    mos_row pfet_01v8 40 2 4 [nets $stage {PTAIL PTAIL VDD VDD}]
-    mos_row pfet_01v8 160 2 16 [nets $stage {TAIL PTAIL VDD VDD}]
-    pair_row pfet_01v8_lvt 40 1 8 [nets $stage {MIRROR SUM TAIL TAIL}] [nets $stage {FIRST V_X TAIL TAIL}]
+    mos_row pfet_01v8 40 1 4 [nets $stage {PTAIL PTAIL VDD VDD}]
+    mos_row pfet_01v8 160 1 16 [nets $stage {TAIL PTAIL VDD VDD}]
+    pair_row pfet_01v8_lvt 40 1 8 [nets $stage {MIRROR SUM TAIL VDD}] [nets $stage {FIRST V_X TAIL VDD}]
     pair_row nfet_01v8_lvt 32 2 2 [nets $stage {MIRROR MIRROR VSS VSS}] [nets $stage {FIRST MIRROR VSS VSS}]
     mos_row nfet_01v8_lvt 144 0.5 18 [nets $stage {DRIVE FIRST LIMIT VSS}]
     resistor_row 2p85 0.6 [nets $stage {COMP FIRST}]

@@ -68,7 +68,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {40 uA into the tail diode} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MB4_1
 W=40.0
-L=2
+L=1
 nf=4
 mult=1
 model=pfet_01v8
@@ -78,10 +78,10 @@ C {lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {tail reference, shared by the three stages} 1100 40 0 0 0.2 0.2 {}
+T {tail reference, shared by the three stages, the tail's length} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MT_1
 W=160
-L=2
+L=1
 nf=16
 mult=1
 model=pfet_01v8
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {tail 150 uA, long for matching between stages} 1360 40 0 0 0.2 0.2 {}
+T {tail 150 uA; L = 1 keeps its V_DSAT margin below the pair that the body effect lifts, at 1.71 V and 85 C} 1360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M1_1
 W=40
 L=1
@@ -103,8 +103,8 @@ spiceprefix=X
 C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=TAIL}
-T {lvt pair, L = 1 for first-stage gain} 1620 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {lvt pair, L = 1 for first-stage gain; bulk on VDD, whose body effect lifts the tail so the pair keeps its V_DSAT margin when fast and hot} 1620 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=M2_1
 W=40
 L=1
@@ -116,7 +116,7 @@ spiceprefix=X
 C {lab_pin.sym} 1840 30 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=V_X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l31 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 0 0 0 {name=M3_1
 W=32
 L=2
@@ -215,26 +215,26 @@ C {lab_pin.sym} 1300 170 0 0 {name=l61 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1300 230 0 0 {name=l62 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1280 200 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {nulling resistor near 1/gm2} 1360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CC0_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CC0_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 0 {name=l64 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1560 230 0 0 {name=l65 sig_type=std_logic lab=DRIVE}
 T {compensation unit} 1620 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 200 0 0 {name=CC1_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 200 0 0 {name=CC1_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 0 {name=l66 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1820 230 0 0 {name=l67 sig_type=std_logic lab=DRIVE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 200 0 0 {name=CC2_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 200 0 0 {name=CC2_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 170 0 0 {name=l68 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 2080 230 0 0 {name=l69 sig_type=std_logic lab=DRIVE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 200 0 0 {name=CC3_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2340 200 0 0 {name=CC3_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2340 170 0 0 {name=l70 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 2340 230 0 0 {name=l71 sig_type=std_logic lab=DRIVE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CC4_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CC4_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l72 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 0 430 0 0 {name=l73 sig_type=std_logic lab=DRIVE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CC5_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 400 0 0 {name=CC5_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 370 0 0 {name=l74 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 430 0 0 {name=l75 sig_type=std_logic lab=DRIVE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CC6_1 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 400 0 0 {name=CC6_1 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 370 0 0 {name=l76 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 520 430 0 0 {name=l77 sig_type=std_logic lab=DRIVE}
 C {sky130_fd_pr/res_high_po_1p41.sym} 780 400 0 0 {name=RF0_1
@@ -382,7 +382,7 @@ mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l129 sig_type=std_logic lab=IN8}
 C {lab_pin.sym} 0 830 0 0 {name=l130 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} -20 800 0 0 {name=l131 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=6.7 L=6.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 800 0 0 {name=CCX_1 model=cap_mim_m3_1 W=7.3 L=7.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 260 770 0 0 {name=l132 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 260 830 0 0 {name=l133 sig_type=std_logic lab=DRIVE}
 T {part unit for the 4/11 feedback factor, trimmed on the extracted core in the channel's loads so gain 1 keeps time with gain 9} 320 840 0 0 0.2 0.2 {}

@@ -68,7 +68,7 @@ C {lab_pin.sym} 800 0 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {40 uA into the tail diode} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MB4_9
 W=40.0
-L=2
+L=1
 nf=4
 mult=1
 model=pfet_01v8
@@ -78,10 +78,10 @@ C {lab_pin.sym} 1060 30 0 0 {name=l17 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1020 0 0 0 {name=l18 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1060 -30 0 0 {name=l19 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1060 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {tail reference, shared by the three stages} 1100 40 0 0 0.2 0.2 {}
+T {tail reference, shared by the three stages, the tail's length} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MT_9
 W=160
-L=2
+L=1
 nf=16
 mult=1
 model=pfet_01v8
@@ -91,7 +91,7 @@ C {lab_pin.sym} 1320 30 0 0 {name=l21 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1280 0 0 0 {name=l22 sig_type=std_logic lab=PTAIL}
 C {lab_pin.sym} 1320 -30 0 0 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1320 0 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {tail 150 uA, long for matching between stages} 1360 40 0 0 0.2 0.2 {}
+T {tail 150 uA; L = 1 keeps its V_DSAT margin below the pair that the body effect lifts, at 1.71 V and 85 C} 1360 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 0 0 0 {name=M1_9
 W=40
 L=1
@@ -103,8 +103,8 @@ spiceprefix=X
 C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=TAIL}
-T {lvt pair, L = 1 for first-stage gain} 1620 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {lvt pair, L = 1 for first-stage gain; bulk on VDD, whose body effect lifts the tail so the pair keeps its V_DSAT margin when fast and hot} 1620 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=M2_9
 W=40
 L=1
@@ -116,7 +116,7 @@ spiceprefix=X
 C {lab_pin.sym} 1840 30 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=V_X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l31 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=TAIL}
+C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 0 0 0 {name=M3_9
 W=32
 L=2
@@ -215,7 +215,7 @@ C {lab_pin.sym} 1300 170 0 0 {name=l61 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1300 230 0 0 {name=l62 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1280 200 0 0 {name=l63 sig_type=std_logic lab=VSS}
 T {nulling resistor near 1/gm2} 1360 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CC0_9 model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 200 0 0 {name=CC0_9 model=cap_mim_m3_1 W=11.4 L=11.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 170 0 0 {name=l64 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1560 230 0 0 {name=l65 sig_type=std_logic lab=DRIVE}
 T {compensation unit} 1620 240 0 0 0.2 0.2 {}
@@ -300,7 +300,7 @@ mult=1}
 C {lab_pin.sym} 1560 370 0 0 {name=l93 sig_type=std_logic lab=PRE}
 C {lab_pin.sym} 1560 430 0 0 {name=l94 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1540 400 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 400 0 0 {name=CCX_9 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1820 400 0 0 {name=CCX_9 model=cap_mim_m3_1 W=10.6 L=10.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 0 {name=l96 sig_type=std_logic lab=COMP}
 C {lab_pin.sym} 1820 430 0 0 {name=l97 sig_type=std_logic lab=DRIVE}
 T {part unit, trimmed so gain 9 matches the delay of gains 3 and 1} 1880 440 0 0 0.2 0.2 {}
