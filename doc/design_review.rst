@@ -44,7 +44,7 @@ Findings on the first plan
      - Equal crossover equalises delay but not shape, giving 1 to 3.9% Pk-1/Pk spread, and a fixed phase lands on the peak-index flip.
      - high
      - nulling resistors, summing nodes padded 5 : 2 : 1, spread over five sampling phases with Pk from range 9
-     - pkratio 0.56 to 1.04% nominal, 1.76% worst of 40 mismatch samples
+     - pk_spread and pk_spread_mismatch (README, Results)
    * - R7
      - Reset to 0.6 V made a 0.68 V step that a 60 deg buffer settles in 17.4 ns.
      - high
@@ -183,6 +183,11 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - medium
      - every bench's time-out is at least three times its measured time, and the channel-level benches use KLU with a 2 ns maximum step
      - bench run times in the README
+   * - L6
+     - pkratio lacked the top level's loads; with them, ff_cold mismatch reached 2.22% and ff, 85 C, 1.89 V 2.47%.
+     - high
+     - loaded bench; limit replica doubled; pair bulk on VDD, 1 um tails
+     - pkratio 0.18 to 0.55%, worst of 40 samples 1.57%
 
 Review of the new preamplifier, references, timing and drawn gain core
 ----------------------------------------------------------------------
@@ -232,7 +237,7 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - Estimated from a unit's poly capacitance, the bridge CB_1 is 1.5 times what the gain-1 input chain needs, so range 1 would lead by 0.12 ns (0.7% of spread).
      - low
      - none: CB_1 was sized against the extracted chain, and the extracted core holds the rows
-     - pkratio on the extracted core, 0.17 to 0.56% nominal and 1.55% worst of 10 samples (CI sign-off run); crossings with R and C low and high 0.57% and 0.46% (first preamp)
+     - pk_spread and pk_spread_mismatch on the extracted core (README, Results); the crossings in Gain core layout
    * - N8
      - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
      - medium

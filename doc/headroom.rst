@@ -59,6 +59,8 @@ At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror ca
 Gain core
 ---------
 
+Operating point of the three stage schematics in the front_gain.inc deck (front end, bias and gain stages with their hold-capacitor loads) through a scratch configuration that includes tools/crossings.toml, at ss_cold. The input pairs have their bulk on VDD and the tails are 1 um long.
+
 .. list-table::
    :header-rows: 1
 
@@ -67,39 +69,38 @@ Gain core
      - Gain 3
      - Gain 1
    * - input pair, mirror side and output side
-     - 0.38 V, 0.35 V
-     - 0.49 V, 0.46 V
-     - 0.49 V, 0.46 V
+     - 0.49 V, 0.47 V
+     - 0.59 V, 0.57 V
+     - 0.59 V, 0.57 V
    * - tail
-     - 0.30 V
-     - 0.19 V
-     - 0.19 V
-   * - mirror, second stage, output load
-     - at least 0.51 V, 0.96 V, 0.41 V
-     - the same
-     - the same
+     - 0.25 V
+     - 0.15 V
+     - 0.15 V
 
-The series current limit of each second stage works in triode by design, and the clamp follower is off above its knee.
+The series current limit of each second stage works in deep triode by design, and the clamp follower is off above its knee.
 
-The same operating point was taken at the sign-off corners and at the three crossing corners of tools/crossings.toml (schematic, with the estimated wire loads). At tt, ss_hot and ff_cold every device above stays at 0.1 V or more, and so do the bias mirrors, the limit replica and the knee replica at all seven corners. Two crossings fall short, and pkratio misses its row at one of them.
+The same operating point was taken at the other sign-off corners and at the crossing corners of tools/crossings.toml. At tt, ss_hot and ff_cold every pair keeps at least 0.34 V and every tail at least 0.18 V. One crossing falls short.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Below 0.1 V
-     - Rows that miss (pkratio, gain_loop)
+     - pkratio (extracted gain core, nominal and worst of 10 mismatch samples)
    * - ff_hot_low (ff, 1.71 V, 85 C, R and C low)
-     - gain-9 input pair, 0.061 and 0.057 V
-     - pk_spread 2.12% (gain-9 DC loop gain 26.5 dB, phase margin 73.5 deg)
+     - none (gain-9 pair 0.19 and 0.22 V)
+     - 0.70%
+   * - ff_hot_high (ff, 1.89 V, 85 C, R and C low)
+     - none (gain-9 pair 0.22 and 0.24 V)
+     - 0.71%, 1.67%
    * - ss_hot_rc_low (ss, 1.71 V, 85 C, R and C low)
-     - gain-3 and gain-1 tails, 0.058 V each
-     - none (pk_spread 0.19%, phase margin 70.8 deg)
+     - gain-3 and gain-1 tails, 0.054 V each
+     - 1.06%, 1.89%
    * - ff_cold_rc_high (ff, 1.89 V, 0 C, R and C high)
      - none
-     - none (pk_spread 0.70%, phase margin 74.6 deg)
+     - 0.39%
 
-The attempts to give the gain-9 pair its margin are in the design failure note "Gain-9 input pair near triode when fast and hot"; none kept the three loops together, so the stages are unchanged.
+The design failure notes "Gain-9 input pair near triode when fast and hot" and "Range delays set by the current limit and the gain-9 pair" give the route to these figures.
 
 Bias
 ----

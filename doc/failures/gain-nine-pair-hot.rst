@@ -36,5 +36,5 @@ The margin can only come from a higher pair threshold or lower drains, and every
      - pkratio 0.75, 0.35, 0.66 and 0.66% and at the crossings 1.16, 0.18 and 0.52%; phase margin 68.9 deg or more; crossovers 8% higher (16.3 MHz at tt); but one of the 10 mismatch samples at ff_cold reads 2.72% (the others 1.55% or less)
 
 The pkratio and gain_loop figures are from signoff sim runs of pumrix.toml and tools/crossings.toml, the margins from an operating point of the front_gain.inc deck at each corner, all on the schematic with the estimated wire loads.
-Because every variant either moves the ranges apart or breaks pk_spread_mismatch at a sign-off corner, the stages are left as they were and the margin at ff_hot_low stays at 0.06 V.
-A higher V_X9 tap would give the margin without touching the stages, but it moves the gain-9 output baseline and belongs to the bias ladder.
+Each of these variants either moved the ranges apart or broke pk_spread_mismatch at a sign-off corner.
+The mismatch tail of the last one came from the second-stage current limit, not from the bulk (design failure note "Range delays set by the current limit and the gain-9 pair"). With the limit replica doubled, all three pairs now have their bulk on VDD, with 1 um tails and retrimmed compensation, and the gain-9 pair keeps 0.19 V at ff_hot_low.
