@@ -16,11 +16,12 @@ xfront vdd vss in pre v_bl ib_pre ib_srv front_end
 * bias for the knee copy
 ib_core9 vdd ib_core9 10u
 
-* linear stages on the front end, probe from drive to load
+* linear stages on the front end, probe from drive to load; the pairs' well bias (PAIR_BULK) comes
+* straight from vdd, which carries no ripple here
 * gain 1 takes its pair reference from V_X3, as inside gain_core
-x9 vdd vss pre v_x9 a9 b9 out9 ib9 pbias_x9 ptail_x9 gain_stage9
-x3 vdd vss pre v_x3 a3 b3 out3 ib3 pbias_x3 ptail_x3 gain_stage3
-x1 vdd vss pre v_x3 a1 b1 out1 ib1 pbias_x1 ptail_x1 gain_stage1
+x9 vdd vss pre v_x9 a9 b9 out9 ib9 pbias_x9 ptail_x9 vdd gain_stage9
+x3 vdd vss pre v_x3 a3 b3 out3 ib3 pbias_x3 ptail_x3 vdd gain_stage3
+x1 vdd vss pre v_x3 a1 b1 out1 ib1 pbias_x1 ptail_x1 vdd gain_stage1
 vi9 b9 a9 dc 0 ac 0
 ii9 0 b9 dc 0 ac 0
 vi3 b3 a3 dc 0 ac 0
@@ -35,9 +36,9 @@ vclamp clamp_drive clamp_source 0.8
 rclamp clamp_drive pre_clamp 20
 vknee knee_drive clamp_source 0.1
 rknee knee_drive pre_knee 20
-xc9 vdd vss pre_clamp v_x9 ac9 bc9 outc9 ib_cmp9 pbias_xc9 ptail_xc9 gain_stage9
-xc3 vdd vss pre_clamp v_x3 ac3 bc3 outc3 ib_cmp3 pbias_xc3 ptail_xc3 gain_stage3
-xk9 vdd vss pre_knee v_x9 ak9 bk9 outk9 ib_core9 pbias_xk9 ptail_xk9 gain_stage9
+xc9 vdd vss pre_clamp v_x9 ac9 bc9 outc9 ib_cmp9 pbias_xc9 ptail_xc9 vdd gain_stage9
+xc3 vdd vss pre_clamp v_x3 ac3 bc3 outc3 ib_cmp3 pbias_xc3 ptail_xc3 vdd gain_stage3
+xk9 vdd vss pre_knee v_x9 ak9 bk9 outk9 ib_core9 pbias_xk9 ptail_xk9 vdd gain_stage9
 vic9 bc9 ac9 dc 0 ac 0
 iic9 0 bc9 dc 0 ac 0
 vic3 bc3 ac3 dc 0 ac 0

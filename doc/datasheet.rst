@@ -253,12 +253,9 @@ Each row stands under its key in signoff/pending, and the figures are those of t
    * - bench_cpu
      - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and enc, preamp_lin, bank and settle their cap of 2 minutes. Every time-out is at least three times the loaded time.
      - channel 883 to 1011 s, inl 895 to 997 s, aggressor 845 to 1019 s, pkratio samples 63 to 95 s, enc 212 to 215 s, preamp_lin 209 to 245 s, bank 240 to 286 s, settle 141 to 150 s
-   * - gain9_hot_crossing
-     - At ff_hot_low the gain-9 input pair sits below the 0.1 V headroom rule. Seven changes to the stages each moved the three loops apart, and a higher V_X9 tap is the route left. Three attempts are recorded.
-     - 0.061 and 0.057 V above V_DSAT, pkratio 2.66% there against 2% (extracted gain core)
    * - gain_tail_crossing
-     - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule.
-     - 0.058 V above V_DSAT (operating point, schematic)
+     - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule; pk_spread still holds there.
+     - 0.054 V above V_DSAT (operating point, schematic); pkratio 0.89%, and 1.77% worst of 10 mismatch samples (extracted gain core)
    * - servo_hot_crossing
      - At ff_hot_low the servo integrator's mirror cascodes MQA and MQB sit below the 0.1 V headroom rule.
      - 0.03 and 0.06 V above V_DSAT, baseline 0.62 mV there
@@ -270,13 +267,13 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - -0.394% at ff_hot_low (settle through the crossing configuration, schematic)
    * - preamp_lin_crossings
      - At two crossing corners the 4 pC PRE peak leaves the +-0.9% band around four times the 1 pC peak. The four sign-off corners meet it.
-     - -1.29% at ss_hot_rc_low and +1.23% at ff_cold_rc_high (preamp_lin, extracted gain core)
+     - -1.22% at ss_hot_rc_low and +1.36% at ff_cold_rc_high (preamp_lin, extracted gain core)
    * - buffer_cascode_crossing
      - At the crossing corners the output buffer's cascode MC2 and its input M2 sit below the 0.1 V headroom rule.
      - MC2 -0.091, 0.065 and 0.048 V at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high, M2 0.038 and 0.077 V at the first two (operating point, schematic)
    * - channel_crossings
-     - At the crossing corners the channel gives range errors: range-9 words on the edges of a pulse or near the top of range 9 read 3 to 13% of the range-9 full scale off, and one word at ff_hot_low carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.6 to 15.7% off the formula and the supply power reaches 33.1 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
-     - channel_ranges 9, 1 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
+     - At ff_hot_low the channel gives range errors: on the tails of the 0.15 and 0.35 pC charges four range-9 words read 5.8 to 12.9% of the range-9 full scale below the unclamped range-1 reference, one range-9 word reads 8.7% high on a rise, one range-3 word reads 4.8% low on the tail of the 0.8 pC charge, and one word carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.1 to 15.7% off the formula and the supply power reaches 33.5 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
+     - channel_ranges 7, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
    * - servo_pulse_rate
      - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. A slew-limited follower ahead of the integrator held the baseline under a train of 4 pC every 4 us within 0.73 mV at every corner, but with it the pk_spread row with mismatch failed at ff_cold, so it is not in the design. Its review cases S4 to S6 (integrator wind-up on a leakage drop, the rate dependence for small charges, start-up of some hundreds of microseconds) are open for its next version.
      - about 190 mV at OUT9 for 4 pC every 4 us (estimate), 0.001 to 0.73 mV with the follower, whose run gave pk_spread_mismatch 2.39% at ff_cold

@@ -184,10 +184,10 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - every bench's time-out is at least three times its measured time, and the channel-level benches use KLU with a 2 ns maximum step
      - bench run times in the README
    * - L6
-     - pkratio lacked the top level's loads; with them, ff_cold mismatch reached 2.22% and ff, 85 C, 1.89 V 2.47%.
+     - pkratio lacked top-level loads; with them ff_cold mismatch reached 2.22%, ff 85 C 1.89 V 2.47%.
      - high
-     - loaded bench; limit replica doubled; pair bulk on VDD, 1 um tails
-     - pkratio 0.18 to 0.55%, worst of 40 samples 1.57%
+     - loaded bench; limit replica doubled; pair wells on filtered VDD; 1 um tails
+     - pkratio 0.14 to 0.49%; worst of 40 samples 1.06%
 
 Review of the new preamplifier, references, timing and drawn gain core
 ----------------------------------------------------------------------
@@ -242,7 +242,7 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
      - medium
      - the crossing corners are in a configuration of their own, each block's shortest bench was run there (Headroom), and settle, inl and channel were run there too
-     - inl 0.364, 0.133 and 0.341% and channel range_errors 9, 1 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core); the misses are listed in signoff/pending
+     - inl 0.344, 0.170 and 0.436% and channel range_errors 7, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core); the misses are listed in signoff/pending
    * - N9
      - The aggressor's edge moves 2.03 ns against the sampling instant from one sample to the next, so the difference of two channels finds the peak error only to that step unless the run is about 135 samples long.
      - low

@@ -8,7 +8,7 @@ The gain core is drawn by layout/gain_core.tcl, which Magic runs in batch with t
 Floorplan
 ---------
 
-The block's bounding box is 459 um by 361 um, and the signoff run of signoff/gain_core.toml gives gain_core.area_um2 = 165,829. From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array and the bias bypass capacitors. Each slice has three columns:
+The block's bounding box is 463 um by 403 um, and the signoff run of signoff/gain_core.toml gives gain_core.area_um2 = 186,597. From left to right it holds one slice a stage, for gains 9, 3 and 1, then the filter capacitor array, and the bias bypass capacitors with the well filter of the input pairs (RPB and CPB) at the top of their column. Each slice has three columns:
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ The block's bounding box is 459 um by 361 um, and the signoff run of signoff/gai
    * - resistors
      - the stage's 2.5 kohm units in one array, the units on the summing node and the output nearest its centre
 
-Devices are placed with their generated guard rings. Every NMOS ring, resistor ring and MIM bottom plate of a dummy goes to VSS, which is the only substrate tie. The PMOS rings go to each device's own bulk net (VDD for the input pairs).
+Devices are placed with their generated guard rings. Every NMOS ring, resistor ring and MIM bottom plate of a dummy goes to VSS, which is the only substrate tie. The PMOS rings go to each device's own bulk net (PAIR_BULK, the filtered VDD, for the input pairs).
 
 Wiring follows one pattern in every column. Each terminal gets a via and a metal2 stub (metal4 on a MIM top plate) running right to a metal3 track of its own net in the bus beside the column. The nodes between two units of a resistor chain are the exception. They join on metal3 lanes over the resistor bodies inside the array, or, where the two units are neighbours joined at the same end, on a metal3 jumper beside their heads. Nets that stay inside a slice meet on metal4 straps at the height of their own stubs. Supplies, bias nets, PRE and the filter outputs meet on metal4 trunks above all columns, and the ports are labelled on those trunks (A9 and A3 on their straps, and V_X1, which nothing inside uses, on a short metal4 piece). The input pairs and the mirrors are drawn as two identical generated devices side by side, and the three slices are drawn by one loop, so the three stages share one arrangement.
 
@@ -115,6 +115,6 @@ Figures on the extracted core
 
 The channel rows simulate the extracted netlist, because signoff/pumrix.toml gives gain_core its layout. The loop-gain bench breaks each loop inside a stage, which the drawn core has no place for, so gain_loop takes the stages from their own schematic netlists (build/netlist/gain_stage9.spice and the others), without wiring.
 
-The rows on the extracted core by corner are in the datasheet's results (the CI script's sign-off run). The pkratio bench loads the core as the channel's top level does (the 66 pF on V_X3, the wire estimates and the back end's cells), and at the crossing corners of tools/crossings.toml it gives 0.70% at ff_hot_low, 0.71% at ff_hot_high (1.67% worst of 10 mismatch samples), 1.06% at ss_hot_rc_low (1.89%) and 0.39% at ff_cold_rc_high (signoff sim runs, extracted core).
+The rows on the extracted core by corner are in the datasheet's results (the CI script's sign-off run). The pkratio bench loads the core as the channel's top level does (the 66 pF on V_X3, the wire estimates and the back end's cells), and at the crossing corners of tools/crossings.toml it gives 0.83% at ff_hot_low, 0.80% at ff_hot_high (1.39% worst of 10 mismatch samples), 0.89% at ss_hot_rc_low (1.77%) and 0.30% at ff_cold_rc_high (signoff sim runs, extracted core).
 
-The gain-1 input chain has no counterpart in the other ranges, and the poly capacitance and wiring on its eight inner nodes delay the onset of range 1. The bridge CB_1 from PRE to the gain-1 summing node carries that share of the input current (design failure note "Range 1 starting late on the extracted core"). The trims set on the extracted core in the loaded pkratio bench are CQ_1 5.2 um, CQ_3 5.6 um and CP5_9 5.6 um for the padding, and CCX_9 10.6 um, CCX_3 2.8 um and CCX_1 7.3 um beside the 11.4 um compensation units; the attempts are recorded as "Pk-1/Pk spread with mismatch", attempts 1 to 7.
+The gain-1 input chain has no counterpart in the other ranges, and the poly capacitance and wiring on its eight inner nodes delay the onset of range 1. The bridge CB_1 from PRE to the gain-1 summing node carries that share of the input current (design failure note "Range 1 starting late on the extracted core"). The trims set on the extracted core in the loaded pkratio bench are CQ_1 5.2 um, CQ_3 5.6 um and CP5_9 5.6 um for the padding, and CCX_9 10.6 um, CCX_3 2.8 um and CCX_1 7.9 um beside the 11.4 um compensation units; the attempts are recorded as "Pk-1/Pk spread with mismatch", attempts 1 to 7.

@@ -59,7 +59,7 @@ At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror ca
 Gain core
 ---------
 
-Operating point of the three stage schematics in the front_gain.inc deck (front end, bias and gain stages with their hold-capacitor loads) through a scratch configuration that includes tools/crossings.toml, at ss_cold. The input pairs have their bulk on VDD and the tails are 1 um long.
+Operating point of the three stage schematics in the front_gain.inc deck (front end, bias and gain stages with their hold-capacitor loads) through a scratch configuration that includes tools/crossings.toml, at ss_cold. The input pairs have their bulk on the filtered VDD (PAIR_BULK) and the tails are 1 um long.
 
 .. list-table::
    :header-rows: 1
@@ -89,16 +89,16 @@ The same operating point was taken at the other sign-off corners and at the cros
      - pkratio (extracted gain core, nominal and worst of 10 mismatch samples)
    * - ff_hot_low (ff, 1.71 V, 85 C, R and C low)
      - none (gain-9 pair 0.19 and 0.22 V)
-     - 0.70%
+     - 0.83%
    * - ff_hot_high (ff, 1.89 V, 85 C, R and C low)
      - none (gain-9 pair 0.22 and 0.24 V)
-     - 0.71%, 1.67%
+     - 0.80%, 1.39%
    * - ss_hot_rc_low (ss, 1.71 V, 85 C, R and C low)
      - gain-3 and gain-1 tails, 0.054 V each
-     - 1.06%, 1.89%
+     - 0.89%, 1.77%
    * - ff_cold_rc_high (ff, 1.89 V, 0 C, R and C high)
      - none
-     - 0.39%
+     - 0.30%
 
 The design failure notes "Gain-9 input pair near triode when fast and hot" and "Range delays set by the current limit and the gain-9 pair" give the route to these figures.
 

@@ -309,7 +309,7 @@ set left 0.0
 
 # stage nets: the stage ports map to the core's nets, the rest are local to the stage
 proc net {stage name} {
-    set shared {VDD VSS PRE PBIAS PTAIL}
+    set shared {VDD VSS PRE PBIAS PTAIL PAIR_BULK}
     if {[lsearch $shared $name] >= 0} { return $name }
     switch $name {
         V_X { return [expr {$stage == 9 ? "V_X9" : "V_X3"}] }
@@ -432,7 +432,7 @@ foreach stage {9 3 1} {
     # bridge across the gain-1 input chain, whose inner nodes would delay the onset of range 1
     if {$stage == 1} { mim 2.1 [nets $stage {SUM PRE}] }
 
-    foreach size [dict get {9 {11.4 10.6} 3 {11.4 11.4 11.4 11.4 11.4 2.8} 1 {11.4 11.4 11.4 11.4 11.4 11.4 11.4 7.3}} $stage] {
+    foreach size [dict get {9 {11.4 10.6} 3 {11.4 11.4 11.4 11.4 11.4 2.8} 1 {11.4 11.4 11.4 11.4 11.4 11.4 11.4 7.9}} $stage] {
         mim $size [nets $stage {COMP DRIVE}]
     }
     bus
@@ -444,7 +444,7 @@ foreach stage {9 3 1} {
     mos_row pfet_01v8 10 0.5 1 [nets $stage {PBIAS PBIAS VDD VDD}]
     mos_row pfet_01v8 40 1 4 [nets $stage {PTAIL PTAIL VDD VDD}]
     mos_row pfet_01v8 160 1 16 [nets $stage {TAIL PTAIL VDD VDD}]
-    pair_row pfet_01v8_lvt 40 1 8 [nets $stage {MIRROR SUM TAIL VDD}] [nets $stage {FIRST V_X TAIL VDD}]
+    pair_row pfet_01v8_lvt 40 1 8 [nets $stage {MIRROR SUM TAIL PAIR_BULK}] [nets $stage {FIRST V_X TAIL PAIR_BULK}]
     pair_row nfet_01v8_lvt 32 2 2 [nets $stage {MIRROR MIRROR VSS VSS}] [nets $stage {FIRST MIRROR VSS VSS}]
     mos_row nfet_01v8_lvt 144 0.5 18 [nets $stage {DRIVE FIRST LIMIT VSS}]
     resistor_row 2p85 0.6 [nets $stage {COMP FIRST}]
@@ -483,6 +483,10 @@ new_column bypass
 foreach stage {9 3 1} { mim 50 [list IB$stage VSS] }
 mim 70 {VDD PBIAS}
 mim 70 {VDD PTAIL}
+
+# well bias of the input pairs, VDD through about 40 kohm with 10 pF to VSS
+mim 70 {PAIR_BULK VSS}
+resistor_row 0p35 35.8 {VDD PAIR_BULK}
 bus
 
 # a stage's own nets that leave their column (summing and compensation nodes) and the amplifier

@@ -29,6 +29,7 @@ C {lab_pin.sym} -100 120 0 0 {name=l7 sig_type=std_logic lab=OUT9}
 C {lab_pin.sym} -100 140 0 0 {name=l8 sig_type=std_logic lab=IB9}
 C {lab_pin.sym} -100 160 0 0 {name=l9 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} -100 180 0 0 {name=l10 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} -100 200 0 0 {name=l10b sig_type=std_logic lab=PAIR_BULK}
 C {gain_stage3.sym} 520 0 0 0 {name=XS3}
 C {lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 420 20 0 0 {name=l12 sig_type=std_logic lab=VSS}
@@ -40,6 +41,7 @@ C {lab_pin.sym} 420 120 0 0 {name=l17 sig_type=std_logic lab=OUT3}
 C {lab_pin.sym} 420 140 0 0 {name=l18 sig_type=std_logic lab=IB3}
 C {lab_pin.sym} 420 160 0 0 {name=l19 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 420 180 0 0 {name=l20 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} 420 200 0 0 {name=l20b sig_type=std_logic lab=PAIR_BULK}
 C {gain_stage1.sym} 1040 0 0 0 {name=XS1}
 C {lab_pin.sym} 940 0 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 940 20 0 0 {name=l22 sig_type=std_logic lab=VSS}
@@ -51,6 +53,7 @@ C {lab_pin.sym} 940 120 0 0 {name=l27 sig_type=std_logic lab=OUT1}
 C {lab_pin.sym} 940 140 0 0 {name=l28 sig_type=std_logic lab=IB1}
 C {lab_pin.sym} 940 160 0 0 {name=l29 sig_type=std_logic lab=PBIAS}
 C {lab_pin.sym} 940 180 0 0 {name=l30 sig_type=std_logic lab=PTAIL}
+C {lab_pin.sym} 940 200 0 0 {name=l30b sig_type=std_logic lab=PAIR_BULK}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 400 0 0 {name=CIB9 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l_CIB9_c0 sig_type=std_logic lab=IB9}
 C {lab_pin.sym} 0 430 0 0 {name=l_CIB9_c1 sig_type=std_logic lab=VSS}
@@ -71,3 +74,16 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 400 0 0 {name=CPTAIL model=cap_mim_m3_1 W
 C {lab_pin.sym} 1600 370 0 0 {name=l_CPTAIL_c0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1600 430 0 0 {name=l_CPTAIL_c1 sig_type=std_logic lab=PTAIL}
 T {10 pF to VDD, so the tail sources follow VDD} 1640 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 400 0 0 {name=RPB
+L=35.8
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2000 370 0 0 {name=l_RPB_0 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2000 430 0 0 {name=l_RPB_1 sig_type=std_logic lab=PAIR_BULK}
+C {lab_pin.sym} 1980 400 0 0 {name=l_RPB_b sig_type=std_logic lab=VSS}
+T {about 40 kohm: with CPB a 0.4 us filter, so the pairs' wells carry no supply ripple into the first stages} 2040 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=CPB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 370 0 0 {name=l_CPB_c0 sig_type=std_logic lab=PAIR_BULK}
+C {lab_pin.sym} 2400 430 0 0 {name=l_CPB_c1 sig_type=std_logic lab=VSS}
+T {10 pF to VSS for the pairs' well bias} 2440 440 0 0 0.2 0.2 {}

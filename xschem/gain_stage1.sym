@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 200 80 200 {}
-L 4 -80 -20 -80 200 {}
-L 4 80 -20 80 200 {}
+L 4 -80 220 80 220 {}
+L 4 -80 -20 -80 220 {}
+L 4 80 -20 80 220 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 L 4 -100 0 -80 0 {}
 T {VDD} -75 -6 0 0 0.15 0.15 {}
@@ -41,5 +41,8 @@ T {PBIAS} -75 154 0 0 0.15 0.15 {}
 B 5 -102.5 177.5 -97.5 182.5 {name=PTAIL dir=inout}
 L 4 -100 180 -80 180 {}
 T {PTAIL} -75 174 0 0 0.15 0.15 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=PAIR_BULK dir=inout}
+L 4 -100 200 -80 200 {}
+T {PAIR_BULK} -75 194 0 0 0.15 0.15 {}
 T {@symname} -60 -40 0 0 0.2 0.2 {}
 T {@name} -60 -60 0 0 0.2 0.2 {}

@@ -14,6 +14,7 @@ C {iopin.sym} -300 -420 0 0 {name=p7 lab=OUT}
 C {iopin.sym} -300 -390 0 0 {name=p8 lab=IB}
 C {iopin.sym} -300 -360 0 0 {name=p9 lab=PBIAS}
 C {iopin.sym} -300 -330 0 0 {name=p10 lab=PTAIL}
+C {iopin.sym} -300 -300 0 0 {name=p11 lab=PAIR_BULK}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0_9
 W=2
 L=1
@@ -103,8 +104,8 @@ spiceprefix=X
 C {lab_pin.sym} 1580 30 0 0 {name=l25 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 1540 0 0 0 {name=l26 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 1580 -30 0 0 {name=l27 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
-T {lvt pair, L = 1 for first-stage gain; bulk on VDD, whose body effect lifts the tail so the pair keeps its V_DSAT margin when fast and hot} 1620 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 0 0 0 {name=l28 sig_type=std_logic lab=PAIR_BULK}
+T {lvt pair, L = 1 for first-stage gain; bulk on the filtered VDD of PAIR_BULK, whose body effect lifts the tail so the pair keeps its V_DSAT margin when fast and hot} 1620 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1820 0 0 0 {name=M2_9
 W=40
 L=1
@@ -116,7 +117,7 @@ spiceprefix=X
 C {lab_pin.sym} 1840 30 0 0 {name=l29 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1800 0 0 0 {name=l30 sig_type=std_logic lab=V_X}
 C {lab_pin.sym} 1840 -30 0 0 {name=l31 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1840 0 0 0 {name=l32 sig_type=std_logic lab=PAIR_BULK}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2080 0 0 0 {name=M3_9
 W=32
 L=2

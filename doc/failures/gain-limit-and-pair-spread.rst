@@ -21,4 +21,11 @@ With the limit fixed, range 9 still trailed by 0.36 ns at the half height of the
 That is the gain-9 pair with 0.06 V above V_DSAT (design failure note "Gain-9 input pair near triode when fast and hot"). Equal first-stage node capacitance in the three stages left the corner difference as it was.
 With the bulk of all three pairs on VDD the pair has 0.19 V there and the crossovers rise about 8%, so the compensation units went from 11.0 to 11.4 um and the part units were retrimmed. That alone put the gain-3 and gain-1 tails 0.019 V inside triode at ss, 85 C, 1.71 V with R and C low, and pkratio there read 2.51%. The tails and their reference are now 1 um long instead of 2 um, which gives them 0.054 V there and at least 0.15 V at the sign-off corners.
 
-The attempts are recorded as Pk-1/Pk spread with mismatch, attempts 5 to 7. The figures of the design as it stands are in the last of them.
+Wells on the supply
+-------------------
+
+With the pairs' bulk tied to VDD itself, the CI sign-off run gave an aggressor error of 5501 to 5867 e against 3781 to 4031 e before, and the preamp_supply bench put OUT9/VDD at 37 MHz at 0.059 against 0.015 at tt: each pair's drain and source junctions now coupled the supply ripple straight into the first stage.
+The wells now sit on PAIR_BULK, VDD through a 40 kohm res_high_po with 10 pF of MIM to VSS (about 0.4 us), which takes OUT9/VDD to 0.010 at tt.
+The PAIR_BULK trunk also took the place of the 18 to 42 fF that each filter output had to PBIAS, the gate net of every second-stage load, so that coupling no longer reaches the other stages; range 1 then led range 9 by 85 to 105 ps, and CCX_1 went from 7.3 to 7.9 um.
+
+The attempts are recorded as Pk-1/Pk spread with mismatch, attempts 5 to 8. The figures of the design as it stands are in the last of them.

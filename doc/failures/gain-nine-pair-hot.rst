@@ -37,4 +37,4 @@ The margin can only come from a higher pair threshold or lower drains, and every
 
 The pkratio and gain_loop figures are from signoff sim runs of pumrix.toml and tools/crossings.toml, the margins from an operating point of the front_gain.inc deck at each corner, all on the schematic with the estimated wire loads.
 Each of these variants either moved the ranges apart or broke pk_spread_mismatch at a sign-off corner.
-The mismatch tail of the last one came from the second-stage current limit, not from the bulk (design failure note "Range delays set by the current limit and the gain-9 pair"). With the limit replica doubled, all three pairs now have their bulk on VDD, with 1 um tails and retrimmed compensation, and the gain-9 pair keeps 0.19 V at ff_hot_low.
+The mismatch tail of the last one came from the second-stage current limit, not from the bulk (design failure note "Range delays set by the current limit and the gain-9 pair"). With the limit replica doubled, all three pairs now have their bulk on a filtered VDD, with 1 um tails and retrimmed compensation, and the gain-9 pair keeps 0.19 V at ff_hot_low.
