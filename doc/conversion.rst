@@ -9,32 +9,32 @@
      - ss_cold
      - ff_cold
    * - pedestal, RANGE 0, channel testbench
-     - 1170.5 mV
-     - 1166.9 mV
-     - 1179.0 mV
-     - 1167.9 mV
+     - 1162.9 mV
+     - 1158.0 mV
+     - 1173.3 mV
+     - 1159.8 mV
    * - pedestal, RANGE 1, channel testbench
-     - 1165.1 mV
-     - 1160.5 mV
-     - 1173.1 mV
-     - 1163.3 mV
+     - 1162.6 mV
+     - 1157.7 mV
+     - 1171.0 mV
+     - 1160.9 mV
    * - pedestal, RANGE 2, channel testbench
-     - 1177.0 mV
-     - 1172.2 mV
-     - 1184.4 mV
-     - 1174.3 mV
+     - 1175.5 mV
+     - 1170.3 mV
+     - 1182.9 mV
+     - 1172.5 mV
    * - range-1 gain at the sampled peak, inl testbench
-     - 0.1816 V/pC
-     - 0.1658 V/pC
+     - 0.1814 V/pC
      - 0.1655 V/pC
-     - 0.2057 V/pC
+     - 0.1649 V/pC
+     - 0.2055 V/pC
    * - worst charge error against the formula, channel testbench
-     - 4.91 %
-     - 7.26 %
-     - 7.42 %
-     - 15.35 %
+     - 4.81 %
+     - 6.75 %
+     - 7.56 %
+     - 15.13 %
    * - supply power, idle, channel testbench
-     - 19.27 mW
-     - 18.82 mW
-     - 15.12 mW
-     - 21.98 mW
+     - 19.47 mW
+     - 19.02 mW
+     - 15.28 mW
+     - 22.21 mW

@@ -15,7 +15,7 @@
      - <= 2
      - %
      - extracted gain core
-     - 0.6773
-     - 0.7982
-     - 1.069
-     - 1.034
+     - 0.108
+     - 0.2544
+     - 0.6082
+     - 0.2632

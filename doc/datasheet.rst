@@ -132,7 +132,7 @@ The three filter outputs for 0.3 pC at tt (pkratio testbench, first of its five 
 Pulse tail
 ----------
 
-The pulse decays with Rf Cf of the preamp, which is made of untrimmed res_high_po and MIM and runs from 64 ns at ff_cold to 106 ns at ss_hot. 390 ns after 0.3 pC the range-9 output is still 0.30% of its peak at tt, 2.58% at ss_hot, 1.97% at ss_cold and -0.13% at ff_cold, where two ideal 40 ns poles leave 0.2% (preamp_lin testbench, schematic). A charge that arrives on the tail of an earlier one reads that residue as part of its own peak unless the pedestal is taken from the sample just before it. Every testbench spaces its charges by at least 400 ns.
+The pulse decays with Rf Cf of the preamp, which is made of untrimmed res_high_po and MIM and runs from 64 ns at ff_cold to 106 ns at ss_hot. 390 ns after 0.3 pC the range-9 output is still 0.31% of its peak at tt, 2.63% at ss_hot, 2.02% at ss_cold and -0.13% at ff_cold, where two ideal 40 ns poles leave 0.2% (preamp_lin testbench of the CI sign-off run, extracted gain core). A charge that arrives on the tail of an earlier one reads that residue as part of its own peak unless the pedestal is taken from the sample just before it. Every testbench spaces its charges by at least 400 ns.
 
 .. image:: pulse_tail.png
 
@@ -229,15 +229,12 @@ Each row stands under its key in signoff/pending, and the figures are those of t
    * - Key
      - Limit
      - Best figure
-   * - pumrix:spec:enc
-     - ENC at range 9 misses the specification's 4000 e at ss_hot. The gain-9 stage and the output buffer take most of the 16 million e^2 that 4000 e allows, and Rf and the servo source's degeneration, both set by DC conditions, take about 2.4 million. A narrower preamp input device, which would help INL, raises ENC to 4443 e at tt. Six attempts are recorded.
-     - 4082 e at ss_hot (estimate from .noise, extracted gain core), 3459 to 3651 e at the other corners
    * - pumrix:spec:inl
      - Range-1 INL misses the specification's 0.3%. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse, and the figure depends on the phase of the charge against the clock. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
-     - 0.683% at tt and 0.311% at ss_hot at the sign-off phase, 0.158 to 0.220% at ss_cold and ff_cold (extracted gain core); 0.663 to 0.827% at the worst of five phases
+     - 0.682% at tt and 0.338% at ss_hot at the sign-off phase, 0.170 to 0.252% at ss_cold and ff_cold (extracted gain core); 0.663 to 0.827% at the worst of five phases on the gain core before its last change
    * - pumrix:spec:aggressor
-     - The 37 MHz supply square misses the specification's 3000 e at every corner. The output buffer's supply cancellation and the filtered rail of the top, flip and reset drivers took about 1 mV off at tt. The switch wells and the rest of the buffer remain, moving the bottom-plate drivers onto the rail would cost hold gain, and a bias amplifier with more headroom raised it. Seven attempts are recorded.
-     - 3781 e at ss_cold to 4031 e at ff_cold (extracted gain core)
+     - The 37 MHz supply square misses the specification's 3000 e at every corner. The output buffer's supply cancellation and the filtered rail of the top, flip and reset drivers took about 1 mV off at tt, and the filtered wells of the gain-stage pairs 182 to 395 e more. The switch wells and the rest of the buffer remain, moving the bottom-plate drivers onto the rail would cost hold gain, and a bias amplifier with more headroom raised it. Seven attempts are recorded.
+     - 3470 e at ss_cold to 3759 e at ss_hot (extracted gain core)
    * - preamp_class_ab
      - Design review case L2. The preamp output is class A (a 0.8 mA PMOS source on a gate filtered to VDD), not the source-coupled class-AB output that the specification names. Floating-pair class-AB outputs either coupled the supply into PRE or missed preamp_linearity at two crossing corners, and raised the worst-phase INL. Three attempts are recorded.
      - class AB: -1.43% at ff_hot_low and -1.77% at ss_hot_rc_low against +-0.9%, worst-phase INL at tt 0.795% against 0.687% with class A
@@ -246,13 +243,13 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - peak delayed by 2.7 ns at tt for 4 pC against 1 pC
    * - review_inl_phases
      - Design review case N2. The inl row runs one phase of the charge, because five phases at four corners would take about 200 CPU minutes in CI. make inl-phases runs five. At tt phase 0 is the worst, at the other corners it is not, so the row understates the INL there.
-     - worst of five phases 0.669% (ss_hot), 0.827% (ss_cold), 0.663% (ff_cold), and 0.687% at tt before the driver rail and the buffer cascode (signoff sim of the inl bench with --at phase, extracted gain core)
+     - worst of five phases 0.669% (ss_hot), 0.827% (ss_cold), 0.663% (ff_cold), and 0.687% at tt before the driver rail and the buffer cascode (signoff sim of the inl bench with --at phase, extracted gain core before its last change)
    * - review_reset_order
-     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain,.
+     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain and gain core (4.81% now without it).
      - channel_charge 5.09% at tt with the overlap removed
    * - bench_cpu
-     - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and enc, preamp_lin, bank and settle their cap of 2 minutes. Every time-out is at least three times the loaded time.
-     - channel 883 to 1011 s, inl 895 to 997 s, aggressor 845 to 1019 s, pkratio samples 63 to 95 s, enc 212 to 215 s, preamp_lin 209 to 245 s, bank 240 to 286 s, settle 141 to 150 s
+     - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and preamp_lin and bank their cap of 2 minutes. Every time-out is at least three times the loaded time.
+     - channel 547 to 627 s, inl 528 to 645 s, aggressor 617 to 745 s, pkratio samples 39 to 65 s, preamp_lin 106 to 141 s, bank 145 to 165 s
    * - gain_tail_crossing
      - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule; pk_spread still holds there.
      - 0.054 V above V_DSAT (operating point, schematic); pkratio 0.89%, and 1.77% worst of 10 mismatch samples (extracted gain core)
@@ -267,13 +264,13 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - -0.394% at ff_hot_low (settle through the crossing configuration, schematic)
    * - preamp_lin_crossings
      - At two crossing corners the 4 pC PRE peak leaves the +-0.9% band around four times the 1 pC peak. The four sign-off corners meet it.
-     - -1.22% at ss_hot_rc_low and +1.36% at ff_cold_rc_high (preamp_lin, extracted gain core)
+     - -1.22% at ss_hot_rc_low and +1.37% at ff_cold_rc_high (preamp_lin, extracted gain core)
    * - buffer_cascode_crossing
      - At the crossing corners the output buffer's cascode MC2 and its input M2 sit below the 0.1 V headroom rule.
      - MC2 -0.091, 0.065 and 0.048 V at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high, M2 0.038 and 0.077 V at the first two (operating point, schematic)
    * - channel_crossings
-     - At ff_hot_low the channel gives range errors: on the tails of the 0.15 and 0.35 pC charges four range-9 words read 5.8 to 12.9% of the range-9 full scale below the unclamped range-1 reference, one range-9 word reads 8.7% high on a rise, one range-3 word reads 4.8% low on the tail of the 0.8 pC charge, and one word carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.1 to 15.7% off the formula and the supply power reaches 33.5 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
-     - channel_ranges 7, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
+     - At ff_hot_low the channel gives range errors: on the tails of the 0.15 and 0.35 pC charges three range-9 words read 8.4 to 12.9% of the range-9 full scale below the unclamped range-1 reference, one range-9 word reads 8.6% high on a rise, one range-3 word reads 4.9% low on the tail of the 0.8 pC charge, and one word carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.1 to 15.6% off the formula and the supply power reaches 33.5 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
+     - channel_ranges 6, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
    * - servo_pulse_rate
      - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. A slew-limited follower ahead of the integrator held the baseline under a train of 4 pC every 4 us within 0.73 mV at every corner, but with it the pk_spread row with mismatch failed at ff_cold, so it is not in the design. Its review cases S4 to S6 (integrator wind-up on a leakage drop, the rate dependence for small charges, start-up of some hundreds of microseconds) are open for its next version.
      - about 190 mV at OUT9 for 4 pC every 4 us (estimate), 0.001 to 0.73 mV with the follower, whose run gave pk_spread_mismatch 2.39% at ff_cold

@@ -167,7 +167,7 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - The preamp output is a class-A PMOS source with an NMOS pull-down, not the source-coupled class-AB output that the specification names.
      - medium
      - not fixed. A class-AB output with a floating pair, 2 um floating devices and a cascoded PMOS was drawn in the schematic. At the four sign-off corners it kept every met row that it was run on (preamp_linearity -0.46 to +0.24%, preamp_stability 71.3 to 73.5 deg, enc 3628 to 4324 e, extracted gain core) and took less of the supply at OUT9 (0.0131 to 0.0141 of VDD), but more at PRE (0.0026 to 0.0058). At the crossing ff_hot_low its 4 pC deviation was -1.43% against +0.42% for the class A, and its later peak raised the worst-phase range-1 INL at tt from 0.687 to 0.795% (make inl-phases, extracted gain core), so it was taken back (Preamp class-AB output and the supply, Preamp class-AB output with a floating pair, Preamp class-AB output at the crossing corners)
-     - preamp_supply 0.0021 to 0.0047 of VDD at PRE and 0.0144 to 0.0184 at OUT9 over the four corners (extracted gain core), listed as pending
+     - preamp_supply 0.0020 to 0.0047 of VDD at PRE and 0.0076 to 0.0121 at OUT9 over the four corners (extracted gain core), listed as pending
    * - L3
      - The pulse tail decays with 70 to 85 ns, so 390 ns after 0.3 pC the range-9 sample is 1.5% (tt) and 4.8% (ss_hot) of its peak below the baseline.
      - medium
@@ -242,7 +242,7 @@ The new preamplifier, the bandgap-fed ladder, the track-and-hold wells and timin
      - The sign-off corners leave out fast and hot at 1.71 V and the passives against the transistors, where N4's residue and PRE's highest swing fall.
      - medium
      - the crossing corners are in a configuration of their own, each block's shortest bench was run there (Headroom), and settle, inl and channel were run there too
-     - inl 0.344, 0.170 and 0.436% and channel range_errors 7, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core); the misses are listed in signoff/pending
+     - inl 0.402, 0.171 and 0.469% and channel range_errors 6, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core); the misses are listed in signoff/pending
    * - N9
      - The aggressor's edge moves 2.03 ns against the sampling instant from one sample to the next, so the difference of two channels finds the peak error only to that step unless the run is about 135 samples long.
      - low

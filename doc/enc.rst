@@ -67,7 +67,7 @@ the peak. The shares add in quadrature to the ENC.
      - 3704 e
      - 3612 e
 
-The specification allows 4000 e at every corner (stretch 3000 e). ss_hot misses by 6.9%.
+The specification allows 4000 e at every corner (stretch 3000 e). In this table, of the schematic before the changes below, ss_hot misses by 6.9%.
 
 Within the preamp at tt, the input device gives 0.30 mV, Rf 0.28 mV (its thermal current, fixed by
 the 22.2 kohm that the conversion gain needs), the 4.2 mA fold source 0.19 mV, and the output source,
@@ -111,4 +111,4 @@ Since then the output buffer's mirror load moved to low-threshold devices and it
 
 ss_hot misses by 5.9 %, and the row needs 2.0 million e^2 less there. Taken from the buffer alone, that is a cut of 39 % in its rms noise. The enc_split bench does not run with the extracted gain core, whose device names carry no block, so the other shares above are still the schematic ones.
 
-The output buffer then got a cascode on its first-stage output branch and 0.8 pF on its reference diode, which filters that diode's noise before the tail and the output source (ENC, attempt 6). The CI sign-off run gives 3651, 4082, 3543 and 3459 e at tt, ss_hot, ss_cold and ff_cold, so ss_hot misses by 2.0 % and needs about 0.66 million e^2 less. The buffer's own share was not split out again.
+The output buffer then got a cascode on its first-stage output branch and 0.8 pF on its reference diode, which filters that diode's noise before the tail and the output source (ENC, attempt 6). That took ss_hot to 4082 e (CI sign-off run of that design). The gain core then changed for the range delays (design failure note "Range delays set by the current limit and the gain-9 pair"): the second-stage limit runs in deep triode, the input pairs have their wells on a filtered VDD and 1 um tails, and the compensation units are 11.4 um. With it the enc bench gives 3554, 3993, 3472 and 3347 e at tt, ss_hot, ss_cold and ff_cold (signoff sim runs, extracted gain core), so ENC meets 4000 e at the four sign-off corners, at ss_hot by 7 e. The limit change alone gave 3657 e at tt, so most of the 100 e comes from the pairs' wells, their tails and the compensation, but the share of each was not split out, nor the buffer's own share.

@@ -9,52 +9,52 @@
      - ss_cold
      - ff_cold
    * - model, series noise at IN
-     - 1760 e
+     - 1766 e
      - 1931 e
-     - 1707 e
-     - 1679 e
+     - 1705 e
+     - 1690 e
    * - model, parallel noise at IN
-     - 2090 e
-     - 2200 e
-     - 2010 e
+     - 2091 e
+     - 2201 e
+     - 2013 e
      - 2128 e
    * - model, range-9 stage
-     - 2309 e
-     - 2579 e
-     - 2205 e
-     - 2213 e
+     - 2159 e
+     - 2445 e
+     - 2091 e
+     - 2039 e
    * - model, back end (hold kT/C only)
-     - 344 e
-     - 414 e
+     - 342 e
+     - 412 e
      - 359 e
-     - 301 e
+     - 299 e
    * - model, total
-     - 3594 e
-     - 3923 e
-     - 3456 e
-     - 3513 e
+     - 3502 e
+     - 3837 e
+     - 3386 e
+     - 3411 e
    * - enc testbench, OUT9 peak gain
-     - 1.650 V/pC
-     - 1.496 V/pC
-     - 1.507 V/pC
-     - 1.799 V/pC
+     - 1.658 V/pC
+     - 1.504 V/pC
+     - 1.508 V/pC
+     - 1.813 V/pC
    * - enc testbench, front end and gain core at OUT9
-     - 0.908 mV, 3436 e
-     - 0.918 mV, 3829 e
-     - 0.807 mV, 3340 e
-     - 0.940 mV, 3259 e
+     - 0.886 mV, 3336 e
+     - 0.901 mV, 3738 e
+     - 0.789 mV, 3265 e
+     - 0.913 mV, 3143 e
    * - enc testbench, output buffer
-     - 0.313 mV, 1184 e
-     - 0.324 mV, 1350 e
-     - 0.272 mV, 1126 e
-     - 0.322 mV, 1118 e
+     - 0.313 mV, 1178 e
+     - 0.324 mV, 1343 e
+     - 0.272 mV, 1125 e
+     - 0.322 mV, 1109 e
    * - enc testbench, hold kT/C
-     - 0.091 mV, 344 e
-     - 0.099 mV, 415 e
+     - 0.091 mV, 343 e
+     - 0.099 mV, 413 e
      - 0.087 mV, 360 e
-     - 0.087 mV, 301 e
+     - 0.087 mV, 299 e
    * - enc testbench, ENC (estimate)
-     - 3651 e
-     - 4082 e
-     - 3543 e
-     - 3459 e
+     - 3554 e
+     - 3993 e
+     - 3472 e
+     - 3347 e

@@ -15,7 +15,7 @@ Each planted fault is a patch in tests/faults that the sign-off command applies 
      - preamp (schematic)
      - the feedback capacitor CF placed with two MIM units instead of one, so Cf is 7.5 pF
      - conversion_gain (model bench, tt)
-     - -39.27% against +-5%
+     - -38.96% against +-5%
    * - bias_release_gate
      - bias (schematic)
      - the gate of the start-up release device MS2 labelled V_X1 instead of NG
@@ -44,18 +44,18 @@ The preamp's feedback capacitor sets the charge gain and, with Rf, the pulse's t
      - Clean
      - With the fault
    * - peak_sample_v
-     - 0.4845 V
-     - 0.2963 V
+     - 0.4882 V
+     - 0.2979 V
    * - gain_error_pct
-     - -0.31%
-     - -39.03%
+     - 0.45%
+     - -38.71%
    * - enc_e
-     - 3594 e
-     - 5009 e
+     - 3502 e
+     - 4824 e
    * - supply_error_e
-     - 629 e
-     - 1054 e
+     - 382 e
+     - 672 e
 
-The transistor run of the same bench moves with it (transistor_gain_error_pct from -0.42% to -39.27%), so model_agreement still holds (0.08% clean, 0.39% with the fault) and cannot catch this slip. The conversion_gain row holds the transistor run's range-9 peak sample to the conversion formula within 5% at tt, which is the corner where the specification bounds the charge error of the whole channel. Note that the preamp's loop does not catch it either, because a larger Cf raises the phase margin (preamp_loop at tt, 71.3 deg clean, 122.3 deg with the fault), and neither does a missing Miller unit, which also raises it (76.2 deg at tt).
+The transistor run of the same bench moves with it (transistor_gain_error_pct from 0.34% to -38.96%), so model_agreement still holds (0.09% clean, 0.41% with the fault) and cannot catch this slip. The conversion_gain row holds the transistor run's range-9 peak sample to the conversion formula within 5% at tt, which is the corner where the specification bounds the charge error of the whole channel. Note that the preamp's loop does not catch it either, because a larger Cf raises the phase margin (preamp_loop at tt, 71.3 deg clean, 122.3 deg with the fault), and neither does a missing Miller unit, which also raises it (76.2 deg at tt).
 
 The figures in the first table are from the faults sections of the sign-off run of the CI script on a clean clone, for both configurations.

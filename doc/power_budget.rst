@@ -16,29 +16,29 @@
      - 0.0206 mA
      - 0.037 mW
    * - gain core
-     - 2.86 mA
-     - 5.13 mW
+     - 2.97 mA
+     - 5.33 mW
    * - comparators 9 and 3
      - 0.218 mA
      - 0.391 mW
    * - track-and-hold
-     - 0.000135 mA
-     - 0.000242 mW
+     - 0.000136 mA
+     - 0.000244 mW
    * - output buffer
      - 2.1 mA
-     - 3.77 mW
+     - 3.78 mW
    * - clock generator and switch drivers
-     - 0.0389 mA
-     - 0.0697 mW
+     - 0.0388 mA
+     - 0.0696 mW
    * - range_select
-     - 0.00623 mA
-     - 0.0112 mW
+     - 0.00618 mA
+     - 0.0111 mW
    * - sum of the blocks
      -
-     - 19.27 mW
+     - 19.47 mW
    * - supply source of the power_split testbench
      -
-     - 19.27 mW
+     - 19.47 mW
    * - power row, channel testbench
      -
-     - 19.27 mW
+     - 19.47 mW

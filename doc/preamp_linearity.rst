@@ -308,3 +308,7 @@ at 37 MHz through the front end and gain core (AC run, schematic).
 
 The coupling to OUT9 is now below that of the first preamp at every corner. The aggressor bench,
 which adds the back end, was not run for this change.
+
+With the extracted gain core as it stands (pair wells on a filtered VDD), the same bench gives PRE/VDD
+of 0.0032, 0.0047, 0.0038 and 0.0020 and OUT9/VDD of 0.0102, 0.0082, 0.0076 and 0.0121 at tt, ss_hot,
+ss_cold and ff_cold (signoff sim runs); the aggressor figures are in the datasheet.

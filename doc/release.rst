@@ -21,19 +21,14 @@ These rows are measured and missed, with at least three recorded attempts and th
      - Best figure
      - Attempts
      - Why it is out of reach
-   * - enc
-     - 4000 e
-     - 4082 e at ss_hot (3459 to 3651 e elsewhere)
-     - six (ENC, attempts 1 to 6)
-     - the gain-9 stage and the output buffer take most of the noise power that 4000 e allows, and the input device that would lower the INL raises ENC to 4443 e at tt
    * - inl
      - 0.3%
-     - 0.683% at tt and 0.311% at ss_hot at the sign-off phase, 0.663 to 0.827% at the worst of five phases
+     - 0.682% at tt and 0.338% at ss_hot at the sign-off phase; 0.663 to 0.827% at the worst of five phases on the gain core before its last change
      - seven (Range-1 INL, attempts 1 to 7)
      - the 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak, and the overdrive that removes the shift takes ENC or preamp_linearity past its limit
    * - aggressor
      - 3000 e
-     - 3781 to 4031 e
+     - 3470 to 3759 e
      - seven (Supply aggressor, attempts 1 to 7)
      - after the buffer's supply cancellation and the filtered driver rail, the switch wells and the rest of the buffer remain, the bottom-plate drivers on the rail cost hold gain, and a bias amplifier with more headroom raised the error
 
@@ -62,8 +57,8 @@ These items are open without three recorded attempts, or are not limits at all, 
      - the flip and reset timing that removes the overlap, once the range-1 gain is centred on the conversion formula in the gain core
    * - bench_cpu
      - channel, inl and aggressor runs under the plan's CPU caps
-   * - gain9_hot_crossing, gain_tail_crossing, servo_hot_crossing, bias_amplifier_headroom, buffer_cascode_crossing
-     - 0.1 V above V_DSAT at the crossing corners; gain9_hot_crossing and bias_amplifier_headroom have three recorded attempts each, the others none
+   * - gain_tail_crossing, servo_hot_crossing, bias_amplifier_headroom, buffer_cascode_crossing
+     - 0.1 V above V_DSAT at the crossing corners; bias_amplifier_headroom has three recorded attempts, the others none
    * - hold_gain_hot_crossing, preamp_lin_crossings, channel_crossings
      - hold_gain, preamp_linearity and channel range errors at the crossing corners, where the specification's sign-off corners meet them
 

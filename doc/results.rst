@@ -15,7 +15,7 @@
      - <= 5
      - %
      - extracted gain core
-     - 4.908
+     - 4.809
      -
      -
      -
@@ -31,7 +31,7 @@
      - <= 30
      - mW
      - extracted gain core
-     - 19.27
+     - 19.47
      -
      -
      -
@@ -39,42 +39,42 @@
      - <= 4000
      - e
      - extracted gain core
-     - 3651
-     - 4082 (missed)
-     - 3543
-     - 3459
+     - 3554
+     - 3993
+     - 3472
+     - 3347
    * - enc_stretch (stretch)
      - <= 3000
      - e
      - extracted gain core
-     - 3651 (missed)
-     - 4082 (missed)
-     - 3543 (missed)
-     - 3459 (missed)
+     - 3554 (missed)
+     - 3993 (missed)
+     - 3472 (missed)
+     - 3347 (missed)
    * - inl
      - <= 0.3
      - %
      - extracted gain core
-     - 0.6829 (missed)
-     - 0.3105 (missed)
-     - 0.2197
-     - 0.1581
+     - 0.6823 (missed)
+     - 0.3384 (missed)
+     - 0.2522
+     - 0.1701
    * - pk_spread
      - <= 2
      - %
      - extracted gain core
-     - 0.1684
-     - 0.3253
-     - 0.53
-     - 0.562
+     - 0.1372
+     - 0.2206
+     - 0.4904
+     - 0.3786
    * - pk_spread_mismatch
      - <= 2
      - %
      - extracted gain core
-     - 0.8786 worst of 10
-     - 0.7374 worst of 10
-     - 1.099 worst of 10
-     - 1.551 worst of 10
+     - 0.9202 worst of 10
+     - 0.6321 worst of 10
+     - 0.9385 worst of 10
+     - 1.061 worst of 10
    * - settling
      - <= 0.1
      - %
@@ -87,23 +87,23 @@
      - <= 3000
      - e
      - extracted gain core
-     - 3911 (missed)
-     - 3940 (missed)
-     - 3781 (missed)
-     - 4031 (missed)
+     - 3638 (missed)
+     - 3759 (missed)
+     - 3470 (missed)
+     - 3636 (missed)
    * - baseline
      - <= 5
      - mV
      - extracted gain core
      - 0.15
      - 0.18
-     - 0.18
+     - 0.17
      - 0.14
    * - servo_stability
      - >= 45
      - deg
      - extracted gain core
-     - 77.78
+     - 77.77
      - 77.47
      - 77.66
      - 78.02
@@ -111,18 +111,18 @@
      - >= 60
      - deg
      - extracted gain core
-     - 71.3
-     - 72.55
-     - 72.45
-     - 69.41
+     - 71.26
+     - 72.54
+     - 72.43
+     - 69.34
    * - gain_stability
      - >= 60
      - deg
      - schematic
-     - 73.61
-     - 73.89
-     - 72.94
-     - 73.78
+     - 73.22
+     - 73.56
+     - 73.3
+     - 72.89
    * - buffer_stability
      - >= 60
      - deg
@@ -143,10 +143,10 @@
      - <= 1
      - %
      - extracted gain core
-     - 0.07712
-     - 0.1057
-     - 0.1661
-     - 0.1291
+     - 0.08988
+     - 0.1316
+     - 0.216
+     - 0.1093
    * - logic_bench
      - <= 0
      - count
@@ -183,10 +183,10 @@
      - >= -0.9 and <= 0.9
      - %
      - extracted gain core
-     - 0.1063
-     - 0.05223
-     - -0.09818
-     - 0.4168
+     - 0.1931
+     - 0.1623
+     - 0.0263
+     - 0.4822
    * - bank_offset
      - <= 0.26
      - mV
@@ -207,7 +207,7 @@
      - >= -5 and <= 5
      - %
      - extracted gain core
-     - -0.4167
+     - 0.3356
      -
      -
      -

@@ -28,7 +28,7 @@ pkratio on the extracted core, loaded as the top level loads it (runs pk6):
      - 0.94%, worst of 10
    * - ff_cold
      - 0.38%
-     - 1.06%, worst of 10
+     - 1.06%, worst of 10; 1.08%, worst of 30 more (seed 2)
    * - ff_hot_high (ff, 85 C, 1.89 V, R and C low)
      - 0.80%
      - 1.39%, worst of 10

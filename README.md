@@ -16,41 +16,41 @@ The charge of a sample is (pedestal(RANGE) − OUT) × 3^RANGE / (9 × 0.18 V/pC
 
 ## Results
 
-Every figure below is from the sign-off run of the CI script on a clean clone, 2026-12-21 (the second of the day), which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row's runs simulated: "extracted gain core" is the gain core as drawn and extracted by Magic, with every other block from its schematic, "schematic" is schematics alone and "no analog netlist" is the logic. A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes these tables from the run's spec/values.csv and its run folders. Rows marked missed stand in signoff/pending with their reasons.
+Every figure below is from the sign-off run of the CI script on a clean clone, 2026-12-22, which ran every row at every corner it names: tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C), ss_cold (1.71 V, 0 C) and ff_cold (1.89 V, 0 C). The Netlist column says what the row's runs simulated: "extracted gain core" is the gain core as drawn and extracted by Magic, with every other block from its schematic, "schematic" is schematics alone and "no analog netlist" is the logic. A row with mismatch shows the worst of its 10 fixed-seed samples. tools/results_table.py writes these tables from the run's spec/values.csv and its run folders. Rows marked missed stand in signoff/pending with their reasons.
 
 | Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| channel_charge | <= 5 | % | extracted gain core | 4.908 |  |  |  |
+| channel_charge | <= 5 | % | extracted gain core | 4.809 |  |  |  |
 | channel_ranges | <= 0 | count | extracted gain core | 0 | 0 | 0 | 0 |
-| power | <= 30 | mW | extracted gain core | 19.27 |  |  |  |
-| enc | <= 4000 | e | extracted gain core | 3651 | 4082 (missed) | 3543 | 3459 |
-| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3651 (missed) | 4082 (missed) | 3543 (missed) | 3459 (missed) |
-| inl | <= 0.3 | % | extracted gain core | 0.6829 (missed) | 0.3105 (missed) | 0.2197 | 0.1581 |
-| pk_spread | <= 2 | % | extracted gain core | 0.1684 | 0.3253 | 0.53 | 0.562 |
-| pk_spread_mismatch | <= 2 | % | extracted gain core | 0.8786 worst of 10 | 0.7374 worst of 10 | 1.099 worst of 10 | 1.551 worst of 10 |
+| power | <= 30 | mW | extracted gain core | 19.47 |  |  |  |
+| enc | <= 4000 | e | extracted gain core | 3554 | 3993 | 3472 | 3347 |
+| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3554 (missed) | 3993 (missed) | 3472 (missed) | 3347 (missed) |
+| inl | <= 0.3 | % | extracted gain core | 0.6823 (missed) | 0.3384 (missed) | 0.2522 | 0.1701 |
+| pk_spread | <= 2 | % | extracted gain core | 0.1372 | 0.2206 | 0.4904 | 0.3786 |
+| pk_spread_mismatch | <= 2 | % | extracted gain core | 0.9202 worst of 10 | 0.6321 worst of 10 | 0.9385 worst of 10 | 1.061 worst of 10 |
 | settling | <= 0.1 | % | schematic | 0.01762 | 0.06315 | 0.08264 | 0.01542 |
-| aggressor | <= 3000 | e | extracted gain core | 3911 (missed) | 3940 (missed) | 3781 (missed) | 4031 (missed) |
-| baseline | <= 5 | mV | extracted gain core | 0.15 | 0.18 | 0.18 | 0.14 |
-| servo_stability | >= 45 | deg | extracted gain core | 77.78 | 77.47 | 77.66 | 78.02 |
-| preamp_stability | >= 60 | deg | extracted gain core | 71.3 | 72.55 | 72.45 | 69.41 |
-| gain_stability | >= 60 | deg | schematic | 73.61 | 73.89 | 72.94 | 73.78 |
+| aggressor | <= 3000 | e | extracted gain core | 3638 (missed) | 3759 (missed) | 3470 (missed) | 3636 (missed) |
+| baseline | <= 5 | mV | extracted gain core | 0.15 | 0.18 | 0.17 | 0.14 |
+| servo_stability | >= 45 | deg | extracted gain core | 77.77 | 77.47 | 77.66 | 78.02 |
+| preamp_stability | >= 60 | deg | extracted gain core | 71.26 | 72.54 | 72.43 | 69.34 |
+| gain_stability | >= 60 | deg | schematic | 73.22 | 73.56 | 73.3 | 72.89 |
 | buffer_stability | >= 60 | deg | schematic | 66.06 | 67.56 | 69.3 | 63.49 |
 | bias_startup | <= 5 | us | schematic | 0.2077 | 0.2251 | 0.2159 | 0.192 |
-| model_agreement | <= 1 | % | extracted gain core | 0.07712 | 0.1057 | 0.1661 | 0.1291 |
+| model_agreement | <= 1 | % | extracted gain core | 0.08988 | 0.1316 | 0.216 | 0.1093 |
 | logic_bench | <= 0 | count | no analog netlist | 0 |  |  |  |
 | logic_setup | >= 0 | ns | no analog netlist | 0.0019 |  |  |  |
 | logic_hold | >= 0 | ns | no analog netlist | 0.1499 |  |  |  |
 | logic_route | <= 0 | count | no analog netlist | 0 |  |  |  |
-| preamp_linearity | >= -0.9 and <= 0.9 | % | extracted gain core | 0.1063 | 0.05223 | -0.09818 | 0.4168 |
+| preamp_linearity | >= -0.9 and <= 0.9 | % | extracted gain core | 0.1931 | 0.1623 | 0.0263 | 0.4822 |
 | bank_offset | <= 0.26 | mV | schematic | 0.0207 | 0.01995 | 0.01602 | 0.04871 |
 | hold_gain | >= -0.2 and <= 0.2 | % | schematic | -0.07236 | -0.002906 | 0.03446 | -0.1057 |
-| conversion_gain | >= -5 and <= 5 | % | extracted gain core | -0.4167 |  |  |  |
+| conversion_gain | >= -5 and <= 5 | % | extracted gain core | 0.3356 |  |  |  |
 
-The drawn gain core alone (signoff/gain_core.toml, SIGNOFF PASS in the same CI run: DRC 0 errors, LVS match, 165,396 um2):
+The drawn gain core alone (signoff/gain_core.toml, SIGNOFF PASS in the same CI run: DRC 0 errors, LVS match, 186,597 um2):
 
 | Row | Limit | Unit | Netlist | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|---|
-| core_shape | <= 2 | % | extracted gain core | 0.6773 | 0.7982 | 1.069 | 1.034 |
+| core_shape | <= 2 | % | extracted gain core | 0.108 | 0.2544 | 0.6082 | 0.2632 |
 
 ## Getting started
 
@@ -101,27 +101,25 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-21 (8 runs at a time on 8 cores), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the pkratio samples and the preamp_lin, bank and settle benches, which stands in signoff/pending. The same benches took about half these times in the CI run before, so the machine's speed under a full load moves them by a factor of 2. Every bench's time-out is at least three times its time here. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took 41 minutes. The preamp_supply, enc_split and power_split benches carry no row, so the sign-off run does not run them; the supply coupling, ENC shares and power by block in the Preamplifier linearity and ENC documents and the datasheet come from runs of their own, named there.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-22 (8 runs at a time on 8 cores, with three runs of the crossing corners beside it for part of the time), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the longest pkratio samples and the preamp_lin and bank benches, which stands in signoff/pending. An earlier CI run on a more loaded machine took up to 1.6 times as long, and every bench's time-out is at least three times its time in that run. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took about 30 minutes. The preamp_supply, enc_split and power_split benches carry no row, so the sign-off run does not run them; the supply coupling, ENC shares and power by block in the Preamplifier linearity and ENC documents and the datasheet come from runs of their own, named there.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 1019 s | 845 s | 860 s | 998 s |
-| bank | 286 s | 240 s | 245 s | 265 s |
-| baseline | 27 s | 24 s | 24 s | 24 s |
-| buffer_loop | 1 s | 1 s | 1 s | 1 s |
-| channel | 986 s | 883 s | 921 s | 1011 s |
-| enc | 212 s | 213 s | 215 s | 212 s |
+| aggressor | 745 s | 617 s | 644 s | 740 s |
+| bank | 164 s | 145 s | 148 s | 165 s |
+| baseline | 18 s | 8 s | 12 s | 9 s |
+| buffer_loop | 1 s | 1 s | 1 s | 0 s |
+| channel | 627 s | 549 s | 547 s | 599 s |
+| enc | 90 s | 73 s | 82 s | 77 s |
 | flow |  |  |  |  |
-| gain_loop | 18 s | 18 s | 19 s | 19 s |
-| inl | 986 s | 895 s | 916 s | 997 s |
+| gain_loop | 15 s | 11 s | 12 s | 12 s |
+| inl | 645 s | 528 s | 597 s | 638 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 93 s, samples 63 to 86 s | 89 s, samples 67 to 84 s | 91 s, samples 75 to 94 s | 91 s, samples 83 to 95 s |
-| preamp_lin | 230 s | 245 s | 234 s | 209 s |
-| preamp_loop | 92 s | 84 s | 106 s | 89 s |
-| servo_loop | 22 s | 20 s | 28 s | 23 s |
-| settle | 145 s | 141 s | 142 s | 150 s |
-| startup | 2 s | 2 s | 2 s | 2 s |
-| Bench | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
+| pkratio | 45 s, samples 43 to 65 s | 43 s, samples 42 to 56 s | 41 s, samples 41 to 58 s | 50 s, samples 39 to 52 s |
+| preamp_lin | 116 s | 141 s | 138 s | 106 s |
+| preamp_loop | 56 s | 62 s | 61 s | 54 s |
+| servo_loop | 15 s | 9 s | 14 s | 14 s |
+| settle | 70 s | 73 s | 61 s | 92 s |
+| startup | 2 s | 1 s | 2 s | 3 s |
 | core_shape | 67 s | 69 s | 66 s | 67 s |
