@@ -122,7 +122,7 @@ VREF alone stays a ratio of VDD (10 of 24 ladder units, filtered by 10 us). It a
      - held range output plus the buffer offset
      - 0.35 to 1.25 V
 
-Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. Once the gain-3 stage passes its full scale, its pair moves V_X3 by a few millivolts through its gate charge, and the gain-1 stage repeats that step 2.75 times at A1, so the channel's top level adds 66 pF of MIM on V_X3 (Gain-1 reference moved by the overloaded gain-3 stage). The compensation capacitors (11.4 um MIM units) and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the compensation part units of the three stages are trimmed on the extracted core in the pkratio bench, which loads the chain as the channel's top level does (its 66 pF on V_X3, its wire estimates and the back end's own cells). The input pairs have their bulk on PAIR_BULK, VDD through about 40 kohm with 10 pF to VSS, because wells on VDD itself carried the supply into the first stages and raised the aggressor error by 1700 to 1800 e. The body effect lifts each tail by about 0.2 V, so the gain-9 pair, whose gate sits at 0.43 V, keeps 0.19 V above V_DSAT with fast transistors at 85 C, where with its bulk on its source it kept 0.06 V and range 9 fell 0.36 ns behind the other two. The tails are 1 um long so that they keep their own margin below the lifted pair at 1.71 V and 85 C. The series current limit of each second stage is biased by an 80 uA replica, so it caps the stage near 2.4 mA and stays in deep triode, about 17 mV at ff_cold, through in-range pulses. At half that replica current its drop was 34 mV, it degenerated the second stage, and the threshold mismatch of its small replica devices moved the stage delay by about 40 ps for each sigma. The nine-unit gain-1 input chain delays its current by the capacitance on its inner nodes, which the other two ranges lack, so a 2.1 um MIM bridge (CB_1) from PRE to the gain-1 summing node carries that share of the current and range 1 starts with the other two. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
+Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gains 9, 3 and 1. The gain-1 input pair had too little headroom at 0.75 V and ss_cold, so its non-inverting input takes V_X3 and twelve units from its summing node to VSS bring its output baseline back to V_OB. Its noise gain is then 2.75, and its compensation and padding are scaled to that. The V_X1 tap of the ladder is left unused. Once the gain-3 stage passes its full scale, its pair moves V_X3 by a few millivolts through its gate charge, and the gain-1 stage repeats that step 2.75 times at A1, so the channel's top level adds 66 pF of MIM on V_X3 (Gain-1 reference moved by the overloaded gain-3 stage). The compensation capacitors (11.4 um MIM units) and summing-node padding follow each stage's noise gain (2, 5 and 10 units and 5 : 2 : 1 in the plain scheme), with the gain-9 compensation trimmed for the capacitance of its first-stage output, so the loops of the three stages have one crossover and one shape. The gain core is drawn (Gain core layout, in doc/), and the padding of each stage is cut by the wiring that extraction finds on its summing node, and the compensation part units of the three stages are trimmed on the extracted core in the pkratio bench, which loads the chain as the channel's top level does (its 66 pF on V_X3, its wire estimates and the back end's own cells). The input pairs have their bulk on PAIR_BULK, VDD through about 37 kohm with 10 pF to VSS, because wells on VDD itself carried the supply into the first stages and raised the aggressor error by 1700 to 1800 e. The body effect lifts each tail by about 0.2 V, so the gain-9 pair, whose gate sits at 0.43 V, keeps 0.19 V above V_DSAT with fast transistors at 85 C, where with its bulk on its source it kept 0.06 V and range 9 fell 0.36 ns behind the other two. The tails are 1 um long so that they keep their own margin below the lifted pair at 1.71 V and 85 C. The series current limit of each second stage is biased by an 80 uA replica, so it caps the stage near 2.7 mA at tt and stays in deep triode, about 18 mV at tt, through in-range pulses. At half that replica current the limit was 1.35 mA and its drop 34 mV, it degenerated the second stage, and the threshold mismatch of its small replica devices moved the stage delay by about 40 ps for each sigma. The nine-unit gain-1 input chain delays its current by the capacitance on its inner nodes, which the other two ranges lack, so a 2.1 um MIM bridge (CB_1) from PRE to the gain-1 summing node carries that share of the current and range 1 starts with the other two. The three stages share one PMOS bias reference and one tail reference, averaged from their three constant-gm currents, so the first-stage gm is equal in the three stages and follows 1/R of the same res_high_po as the filters. Each filter is about 2.1 kohm with 4.5 pF that includes the tracking hold capacitor. Matched units are separate instances so that mismatch draws each one.
 
 Timing
 ------

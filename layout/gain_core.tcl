@@ -484,7 +484,7 @@ foreach stage {9 3 1} { mim 50 [list IB$stage VSS] }
 mim 70 {VDD PBIAS}
 mim 70 {VDD PTAIL}
 
-# well bias of the input pairs, VDD through about 40 kohm with 10 pF to VSS
+# well bias of the input pairs, VDD through about 37 kohm with 10 pF to VSS
 mim 70 {PAIR_BULK VSS}
 resistor_row 0p35 35.8 {VDD PAIR_BULK}
 bus

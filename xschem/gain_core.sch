@@ -82,7 +82,7 @@ mult=1}
 C {lab_pin.sym} 2000 370 0 0 {name=l_RPB_0 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2000 430 0 0 {name=l_RPB_1 sig_type=std_logic lab=PAIR_BULK}
 C {lab_pin.sym} 1980 400 0 0 {name=l_RPB_b sig_type=std_logic lab=VSS}
-T {about 40 kohm: with CPB a 0.4 us filter, so the pairs' wells carry no supply ripple into the first stages} 2040 440 0 0 0.2 0.2 {}
+T {about 37 kohm: with CPB a 0.36 us filter, so the pairs' wells carry no supply ripple into the first stages} 2040 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 400 0 0 {name=CPB model=cap_mim_m3_1 W=70 L=70 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 370 0 0 {name=l_CPB_c0 sig_type=std_logic lab=PAIR_BULK}
 C {lab_pin.sym} 2400 430 0 0 {name=l_CPB_c1 sig_type=std_logic lab=VSS}

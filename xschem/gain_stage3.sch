@@ -181,7 +181,7 @@ C {lab_pin.sym} 540 170 0 0 {name=l49 sig_type=std_logic lab=LIMIT}
 C {lab_pin.sym} 500 200 0 0 {name=l50 sig_type=std_logic lab=LIMIT_BIAS}
 C {lab_pin.sym} 540 230 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 540 200 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {caps the second stage near 2.4 mA, deep triode below that} 580 240 0 0 0.2 0.2 {}
+T {caps the second stage near 2.7 mA at tt, deep triode below that} 580 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 780 200 0 0 {name=MLB_3
 W=20
 L=0.5

@@ -4,7 +4,7 @@ Pk-1/Pk spread with mismatch, attempt 8
 What was changed
 ----------------
 
-On top of attempt 7, the wells of the input pairs moved from VDD to PAIR_BULK, a net fed from VDD through a 40 kohm res_high_po (RPB) with 10 pF of MIM to VSS (CPB), drawn at the top of the bypass column. Its trunk also took the place of the coupling between the filter outputs and PBIAS, and CCX_1 went from 7.3 to 7.9 um.
+On top of attempt 7, the wells of the input pairs moved from VDD to PAIR_BULK, a net fed from VDD through a 37 kohm res_high_po (RPB) with 10 pF of MIM to VSS (CPB), drawn at the top of the bypass column. Its trunk also took the place of the coupling between the filter outputs and PBIAS, and CCX_1 went from 7.3 to 7.9 um.
 
 Figures
 -------

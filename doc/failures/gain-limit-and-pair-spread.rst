@@ -10,9 +10,9 @@ Current limit
 -------------
 
 A device mismatch study on copies of the extracted netlist at ff_cold (a gate source of one sigma of threshold mismatch on each device group of the gain-9 stage) moved the gain-3 delay against range 9 by 3 to 15 ps for the pair, mirror, second-stage device, output load and tail, by 2 ps for all resistor mismatch together, but by 39 ps for the limit replica diode MLR (1.7 mV) and 23 ps for the replica source MLB (2.6 mV).
-The series limit ML sat 34 mV above VSS at the 0.65 mA load current, because its 40 uA replica set the limit near 1.2 mA, so its drop degenerated the second stage and the small replica devices set the stage delay.
+The series limit ML sat 34 mV above VSS at the 0.65 mA load current, because its 40 uA replica set the limit near 1.35 mA at tt, so its drop degenerated the second stage and the small replica devices set the stage delay.
 Raising the limit gate by 40 mV in all three stages took the worst sample from 2.22 to 1.01% and the delay shift for 1.7 mV on the limit from 33 to 4 ps.
-The replica MLB is now 20 um (80 uA), which takes the drop to 17 mV and the limit near 2.4 mA.
+The replica MLB is now 20 um (80 uA), which takes the drop to 17 mV at ff_cold and 18 mV at tt, and the limit to 2.7 mA at tt (the saturation current of ML at its gate voltage, scratch DC run).
 
 Gain-9 pair when fast and hot
 -----------------------------
@@ -25,7 +25,7 @@ Wells on the supply
 -------------------
 
 With the pairs' bulk tied to VDD itself, the CI sign-off run gave an aggressor error of 5501 to 5867 e against 3781 to 4031 e before, and the preamp_supply bench put OUT9/VDD at 37 MHz at 0.059 against 0.015 at tt: each pair's drain and source junctions now coupled the supply ripple straight into the first stage.
-The wells now sit on PAIR_BULK, VDD through a 40 kohm res_high_po with 10 pF of MIM to VSS (about 0.4 us), which takes OUT9/VDD to 0.010 at tt.
+The wells now sit on PAIR_BULK, VDD through a 37 kohm res_high_po with 10 pF of MIM to VSS (about 0.36 us), which takes OUT9/VDD to 0.010 at tt.
 The PAIR_BULK trunk also took the place of the 18 to 42 fF that each filter output had to PBIAS, the gate net of every second-stage load, so that coupling no longer reaches the other stages; range 1 then led range 9 by 85 to 105 ps, and CCX_1 went from 7.3 to 7.9 um.
 
 The attempts are recorded as Pk-1/Pk spread with mismatch, attempts 5 to 8. The figures of the design as it stands are in the last of them.
