@@ -6,7 +6,7 @@ A release needs SIGNOFF PASS from ``signoff run --release`` on both configuratio
 Runs
 ----
 
-``signoff run signoff/gain_core.toml --release`` ended SIGNOFF PASS (DRC, LVS, extraction, the core_shape row at four corners and the filter_unit_left_off fault, gain core as drawn). ``signoff run signoff/pumrix.toml --release`` was not run on the design as it stands. A whole run of that configuration takes about 45 minutes on 8 cores, and the time went to the CI sign-off run instead. Its verdict follows from that run, whose only failures are the items below, each of which is open in signoff/pending, and an open item fails a release run.
+``signoff run signoff/gain_core.toml --release`` ended SIGNOFF PASS (DRC, LVS, extraction, the core_shape row at four corners and the filter_unit_left_off fault, gain core as drawn). ``signoff run signoff/pumrix.toml --release``, run once on the design as it stands (a build of the CI clone, about 28 minutes on 8 cores), ended SIGNOFF FAIL: 22 of its 24 rows passed, the three planted faults were caught, and the two rows that failed are inl (0.682% at tt, 0.338% at ss_hot) and aggressor (3470 to 3759 e), the two specification rows below. The other items below are open in signoff/pending and are not rows of that configuration.
 
 Specification rows out of reach
 -------------------------------
