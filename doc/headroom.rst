@@ -59,7 +59,7 @@ At the crossing of ff, 85 C and 1.71 V with low resistors, the servo's mirror ca
 Gain core
 ---------
 
-Operating point of the three stage schematics in the front_gain.inc deck (front end, bias and gain stages with their hold-capacitor loads) through a scratch configuration that includes tools/crossings.toml, at ss_cold. The input pairs have their bulk on the filtered VDD (PAIR_BULK) and the tails are 1 um long.
+Operating point of the three stage schematics in the front_gain.inc deck (front end, bias and gain stages with their hold-capacitor loads) through a scratch configuration that includes tools/crossings.toml, at ss_cold. The input pairs have their bulk on the filtered VDD (PAIR_BULK) and the tails are 1 um long. The operating point was taken with the wells on VDD itself, before the filter was added; the filter carries no DC current, so it leaves the wells at VDD.
 
 .. list-table::
    :header-rows: 1
