@@ -19,6 +19,17 @@ noise v(out9) icharge dec 40 1k 10g
 setplot noise2
 let front = onoise_total
 echo "noise_out9_v = $&front"
+
+* ngspice current sources are silent, so the shot noise of the leakage, 2 q I at IN,
+* is taken to OUT9 through the transfer from icharge that the two spectra give
+setplot noise1
+let leakage = @ileak[dc]
+let transfer = onoise_spectrum / inoise_spectrum
+let shot_density = 2 * 1.602177e-19 * leakage * transfer * transfer
+let shot_power = integ(shot_density)
+let shot = sqrt(shot_power[length(shot_power) - 1])
+echo "noise_shot_v = $&shot"
+
 noise v(buf) icharge dec 40 1k 10g
 setplot noise4
 let buffer = onoise_total

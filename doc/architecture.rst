@@ -127,46 +127,68 @@ Every stage has R_fb of 9 units of 2.5 kohm and R_in of 1, 3 and 9 units for gai
 Timing
 ------
 
-CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, at tt on the schematic. They come from a scratch copy of the settle bench that wrote the phases, and the flip agrees with the 3.91 ns that the settle bench itself prints. Where a time moves from edge to edge, the range over five edges is given.
+CLK is 40 MHz. Each bank tracks for one period and holds for the next. Times are after the rising CLK edge at the pin that samples bank X, where CLK crosses half of VDD. They come from copies of the settle bench that write the phases with a 10 ps step, at tt and ff_cold on the schematic of the back end alone (CLK through 50 ohm with 0.1 ns edges, 50 fF on each RANGE bit, edges 2 to 7). Where a time moves from edge to edge, the range over the six edges is given. The settle bench itself, with its 0.1 ns step, prints the gain-1 select and the flip at 2.53 and 3.95 ns at tt, 2.34 and 3.71 ns at ss_hot, 2.17 and 3.44 ns at ss_cold and 1.95 and 2.99 ns at ff_cold (CI sign-off run). The whole channel was not timed.
 
 The top plate of each hold capacitor is its VREF side and the bottom plate its filter side. The top plates open first, so the charge on each top-plate node is fixed at that instant and the bottom-plate switches' signal-dependent charge goes to a node that the buffer drives later. A scratch run with the opposite order raised the range-1 INL from 0.80 to 1.51% (inl deck with internal nodes, tt, schematic gain core).
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
-     - Event
-   * - 0
-     - comparators strobe; the ADC samples OUT and RANGE of the previous sample 0.5 ns later
-   * - 0.48 ns
-     - bank X top plates open (the sampling instant)
-   * - 1.19 to 1.24 ns
-     - bank X bottom plates open
-   * - 1.60 to 1.64 ns
-     - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
-   * - 1.72 to 1.98 ns
-     - bank Y leaves the buffer, after RESET: review case N4 is open (Buffer reset while bank Y is still flipped)
-   * - 2.20 to 2.29 ns
-     - clk_decide registers the range and the selects, which are valid at 2.48 ns
-   * - 2.50 to 2.58 ns
-     - BANK toggles
-   * - 3.42 to 3.55 ns
-     - RESET is released
-   * - 3.86 to 3.99 ns
-     - bank Y top plates close and bank Y tracks until the next edge (bottom plates at 3.96 to 4.09 ns)
-   * - 3.91 to 4.03 ns
-     - the selected capacitor of bank X flips onto the buffer
-   * - 19 ns
-     - OUT within 0.1% of the range full scale
-   * - 26.3 ns
-     - OUT held until here
+   * - Event
+     - tt
+     - ff_cold
+   * - STROBE rises and the comparators decide; the ADC samples OUT and RANGE of the previous sample at 0.5 ns
+     - 0.23 ns
+     - 0.19 ns
+   * - bank X top plates open (the sampling instant)
+     - 0.48 ns
+     - 0.39 ns
+   * - bank X bottom plates open
+     - 1.20 to 1.32 ns
+     - 0.96 to 1.07 ns
+   * - RESET is asserted, SUM is pinned to VREF and the output parks near 0.8 V
+     - 1.54 to 1.55 ns
+     - 1.17 ns
+   * - bank Y leaves the buffer, after RESET: review case N4 is open (Buffer reset while bank Y is still flipped)
+     - 1.69 to 1.93 ns
+     - 1.29 to 1.52 ns
+   * - clk_decide registers the range and the selects
+     - 2.20 ns
+     - 1.67 ns
+   * - the selects change
+     - 2.45 to 2.55 ns
+     - 1.85 to 1.92 ns
+   * - BANK toggles
+     - 2.48 to 2.51 ns
+     - 1.87 to 1.91 ns
+   * - RANGE changes
+     - 2.65 to 2.71 ns
+     - 2.00 to 2.08 ns
+   * - RESET is released
+     - 3.42 ns
+     - 2.57 ns
+   * - bank Y top plates close and bank Y tracks until the next edge
+     - 3.80 to 3.81 ns
+     - 2.87 to 2.88 ns
+   * - the selected capacitor of bank X flips onto the buffer
+     - 3.87 to 3.90 ns
+     - 2.91 to 2.93 ns
+   * - bank Y bottom plates close
+     - 3.90 to 3.92 ns
+     - 2.95 to 2.96 ns
+   * - OUT within 0.1% of the range full scale (settling row, 15 ns after the flip)
+     - 19 ns
+     - 18 ns
+   * - OUT still within 0.1% of the held sample, apart from the kick of the testbench's ADC switch (edges 2 and 3)
+     - until 26.41 ns
+     - until 26.05 ns
 
 The latency is one period.
 
 Budgets
 -------
 
-Budgets are at OUT9, where 1.62 V/pC makes one electron 0.26 uV at the sampled peak. ENC is an estimate from .noise at the range-9 filter output, with the sampled kT/C of the hold capacitor and the buffer noise added in quadrature.
+Budgets are at OUT9, where 1.62 V/pC makes one electron 0.26 uV at the sampled peak. ENC is an estimate from .noise at the range-9 filter output, with the shot noise of the leakage, the sampled kT/C of the hold capacitor and the buffer noise added in quadrature.
 
 .. list-table::
    :header-rows: 1

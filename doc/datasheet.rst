@@ -67,29 +67,37 @@ Logic levels are CMOS levels of VDD. The testbenches drive every input through a
 Timing
 ------
 
-Times are after the rising CLK edge that samples a charge, at tt on the schematic (Pumrix architecture, Timing). The latency is one clock period. The sample taken at edge n is on OUT and RANGE when the ADC takes them at edge n + 1.
+Times are after the rising CLK edge that samples a charge, where CLK crosses half of VDD at the pin. They were taken on the back end alone on the schematic, with CLK through 50 ohm and 0.1 ns edges and 50 fF on each RANGE bit, in copies of the settle testbench that write the phases with a 10 ps step (tt and ff_cold, Pumrix architecture, Timing). The whole channel was not timed. The latency is one clock period. The sample taken at edge n is on OUT and RANGE when the ADC takes them at edge n + 1.
 
 .. list-table::
    :header-rows: 1
 
-   * - Time
-     - Event
-   * - 0
-     - the comparators decide on A9 and A3
-   * - 0.48 ns
-     - sampling instant of the filter outputs
-   * - 0.5 ns
-     - the ADC takes OUT and RANGE of the previous sample (testbench instant)
-   * - 2.20 to 2.29 ns
-     - RANGE changes to the code of this sample, valid from 2.48 ns
-   * - 3.91 to 4.03 ns
-     - the held sample of the selected range is flipped onto the output buffer
-   * - 19 ns
-     - OUT within 0.1% of the range full scale
-   * - 26.3 ns
-     - OUT held until here, 1.3 ns after the next edge
+   * - Event
+     - tt
+     - ff_cold
+   * - the comparators decide on A9 and A3
+     - 0.23 ns
+     - 0.19 ns
+   * - sampling instant of the filter outputs
+     - 0.48 ns
+     - 0.39 ns
+   * - the ADC takes OUT and RANGE of the previous sample (testbench instant)
+     - 0.5 ns
+     - 0.5 ns
+   * - OUT leaves the previous sample by more than 0.1% of the range full scale, apart from the kick of the testbench's own ADC switch (edges 2 and 3)
+     - 1.41 ns
+     - 1.05 ns
+   * - RANGE changes to the code of this sample
+     - 2.65 to 2.71 ns
+     - 2.00 to 2.08 ns
+   * - the held sample of the selected range is flipped onto the output buffer
+     - 3.87 to 3.90 ns
+     - 2.91 to 2.93 ns
+   * - OUT within 0.1% of the range full scale
+     - 19 ns
+     - 18 ns
 
-RANGE stays valid until 2.20 ns after the next edge. The ADC can therefore take OUT and RANGE from 19 ns after edge n to 1.3 ns after edge n + 1, and every testbench takes them 0.5 ns after edge n + 1. No other instant was run.
+The settle testbench of the sign-off run, with its 0.1 ns step, puts the flip at 3.95 ns at tt, 3.71 ns at ss_hot, 3.44 ns at ss_cold and 2.99 ns at ff_cold, and its settling row holds OUT within 0.1% from 15 ns after the flip at each of them. tt is therefore the latest of the four corners and ff_cold the earliest. The ADC can take OUT and RANGE from 19 ns after edge n to 1.0 ns after edge n + 1. Every testbench takes them 0.5 ns after edge n + 1, and no other ADC instant was run.
 
 After an exceeded decision, range_select keeps that range deselected for three more decisions, because the filter output of a stage that has just left its clamp still carries the clamped history. FORCE_RANGE must be set before FORCE is asserted. The forced code reaches RANGE at the third decision after FORCE rises.
 
@@ -155,7 +163,7 @@ Operating conditions
    * - detector leakage
      - 10 nA to 10 uA
    * - highest mean photocurrent
-     - about 26 nA (estimate, see below)
+     - about 26 nA for the mean baseline shift (estimate, see below)
    * - charge
      - up to 4 pC (full scale of range 1)
    * - clock
@@ -165,7 +173,7 @@ Operating conditions
    * - spacing of charges
      - at least 400 ns in every testbench
 
-The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf, which the range-9 stage multiplies. At 4 pC every 4 us (1 uA) the range-9 baseline moves by about 190 mV, so the highest mean photocurrent at which it stays within the 5 mV that the specification allows over the leakage range is about 26 nA. This is an estimate from Rf and the range-9 gain (design review case S3), not a run. A slew-limited servo input that held 4 pC every 4 us within 0.73 mV was built and run, but it is not in the design (servo_pulse_rate under Known limits).
+The servo holds the mean of PRE, pulses included, at V_BL, so a sustained pulse train lowers the baseline between pulses by its mean photocurrent times Rf, which the range-9 stage multiplies. At 4 pC every 4 us (1 uA) the range-9 baseline moves by about 190 mV, so the highest mean photocurrent at which it stays within the 5 mV that the specification allows over the leakage range is about 26 nA. This is an estimate from Rf and the range-9 gain (design review case S3), not a run, and it covers only the mean shift of a sustained train. The servo also integrates every single pulse, so one charge moves the range-9 baseline for microseconds after it. At tt one 1 pC charge lifts OUT9 by up to 10.9 mV about 6 us later and keeps it more than 5 mV off from 1.5 to 18 us after the charge, and one 4 pC charge lifts it by up to 43.8 mV and keeps it more than 5 mV off until 32.6 us (transient of a copy of the preamp_lin testbench with one charge, bias, front end and extracted gain core, 50 pF, 1 uA). A charge that follows within that time reads the offset with its own peak. A slew-limited servo input that held 4 pC every 4 us within 0.73 mV was built and run, but it is not in the design (servo_pulse_rate under Known limits).
 
 Beyond full scale
 -----------------
@@ -186,9 +194,9 @@ The drawn gain core alone is checked by `signoff run signoff/gain_core.toml` in 
 Noise
 -----
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit is an estimate from .noise. The enc testbench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain core, the bias, the 50 pF detector and 1 uA of leakage. It adds in quadrature the noise of the output buffer holding a flipped 0.5 pF capacitor into the 2 pF ADC load, from a second .noise run with its reset held off, and the sampled kT/C of the hold capacitor, and divides by the OUT9 peak gain of a transient with 0.1 pC. The servo loop is the only high-pass, so its noise below its crossover counts in full. The comparators, the clock and the range logic are not in the estimate.
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked circuit is an estimate from .noise. The enc testbench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain core, the bias, the 50 pF detector and 1 uA of leakage. ngspice current sources are silent, so the shot noise of the leakage (2 q I at IN) is taken to OUT9 through the transfer from the charge input, which the ratio of the output and input-referred noise spectra gives. It adds in quadrature that shot noise, the noise of the output buffer holding a flipped 0.5 pF capacitor into the 2 pF ADC load, from a second .noise run with its reset held off, and the sampled kT/C of the hold capacitor, and divides by the OUT9 peak gain of a transient with 0.1 pC. The servo loop is the only high-pass, so its noise below its crossover counts in full. The comparators, the clock and the range logic are not in the estimate.
 
-The model bench gives the same budget as four terms, fitted from block runs at each corner. The series term is the white voltage noise at IN on the 50 pF detector, the parallel term the white current noise at IN, the stage term the range-9 stage referred to PRE, and the back-end term the sampled kT/C of the hold capacitor. The model bench sets the buffer noise to zero, so its back-end term leaves out the output buffer, which the enc testbench does hold.
+The model bench gives the same budget as four terms, fitted from block runs at each corner. The series term is the white voltage noise at IN on the 50 pF detector, the parallel term the white current noise at IN with the shot noise of the 1 uA leakage, the stage term the range-9 stage referred to PRE, and the back-end term the sampled kT/C of the hold capacitor. The model bench sets the buffer noise to zero, so its back-end term leaves out the output buffer, which the enc testbench does hold.
 
 .. include:: enc_budget.rst
 
@@ -229,6 +237,9 @@ Each row stands under its key in signoff/pending, and the figures are those of t
    * - Key
      - Limit
      - Best figure
+   * - pumrix:spec:enc
+     - ENC misses the specification's 4000 e at ss_hot, where the shot noise of the 1 uA leakage adds 789 e in quadrature. With fast transistors at 85 C it fails at both supplies, with typical and with high resistors and capacitors. Six attempts are recorded.
+     - 4070 e at ss_hot, 3409 to 3625 e at tt, ss_cold and ff_cold; 4030 to 4192 e with fast transistors at 85 C (extracted gain core)
    * - pumrix:spec:inl
      - Range-1 INL misses the specification's 0.3%. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse, and the figure depends on the phase of the charge against the clock. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
      - 0.682% at tt and 0.338% at ss_hot at the sign-off phase, 0.170 to 0.252% at ss_cold and ff_cold (extracted gain core); 0.663 to 0.827% at the worst of five phases on the gain core before its last change
@@ -245,7 +256,7 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - Design review case N2. The inl row runs one phase of the charge, because five phases at four corners would take about 200 CPU minutes in CI. make inl-phases runs five. At tt phase 0 is the worst, at the other corners it is not, so the row understates the INL there.
      - worst of five phases 0.669% (ss_hot), 0.827% (ss_cold), 0.663% (ff_cold), and 0.687% at tt before the driver rail and the buffer cascode (signoff sim of the inl bench with --at phase, extracted gain core before its last change)
    * - review_reset_order
-     - Design review cases N4, B1 and B2. RESET is asserted at 1.60 to 1.64 ns while bank Y leaves the buffer at 1.72 to 1.98 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain and gain core (4.81% now without it).
+     - Design review cases N4, B1 and B2. RESET is asserted at 1.54 ns at tt while bank Y leaves the buffer at 1.69 to 1.93 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain and gain core (4.81% now without it).
      - channel_charge 5.09% at tt with the overlap removed
    * - bench_cpu
      - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and preamp_lin and bank their cap of 2 minutes. Every time-out is at least three times the loaded time.
@@ -272,8 +283,8 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - At ff_hot_low the channel gives range errors: on the tails of the 0.15 and 0.35 pC charges three range-9 words read 8.4 to 12.9% of the range-9 full scale below the unclamped range-1 reference, one range-9 word reads 8.6% high on a rise, one range-3 word reads 4.9% low on the tail of the 0.8 pC charge, and one word carries RANGE = 3, from a flip-flop that raced through at a falling clock edge that ngspice crossed in one 0.27 ns step. The conversion gain there is 9.1 to 15.6% off the formula and the supply power reaches 33.5 mW at ss_hot_rc_low, because the bias currents follow the low resistors. The specification judges gain and power at tt.
      - channel_ranges 6, 0 and 0 at ff_hot_low, ss_hot_rc_low and ff_cold_rc_high (tools/crossings.toml, extracted gain core)
    * - servo_pulse_rate
-     - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline. A slew-limited follower ahead of the integrator held the baseline under a train of 4 pC every 4 us within 0.73 mV at every corner, but with it the pk_spread row with mismatch failed at ff_cold, so it is not in the design. Its review cases S4 to S6 (integrator wind-up on a leakage drop, the rate dependence for small charges, start-up of some hundreds of microseconds) are open for its next version.
-     - about 190 mV at OUT9 for 4 pC every 4 us (estimate), 0.001 to 0.73 mV with the follower, whose run gave pk_spread_mismatch 2.39% at ff_cold
+     - Design review case S3. The servo holds the mean of PRE, pulses included, so a sustained pulse train moves the range-9 baseline, and a single charge of 1 pC or more moves it beyond 5 mV for microseconds (seen failing at tt). A slew-limited follower ahead of the integrator held the baseline under a train of 4 pC every 4 us within 0.73 mV at every corner, but with it the pk_spread row with mismatch failed at ff_cold, so it is not in the design. Its review cases S4 to S6 (integrator wind-up on a leakage drop, the rate dependence for small charges, start-up of some hundreds of microseconds) are open for its next version.
+     - about 190 mV at OUT9 for 4 pC every 4 us (estimate), 10.9 mV after one 1 pC charge at tt, 0.001 to 0.73 mV with the follower, whose run gave pk_spread_mismatch 2.39% at ff_cold
 
 Generated files
 ---------------

@@ -188,6 +188,11 @@ The first channel was read as netlists and waveforms after it landed, and the fr
      - high
      - loaded bench; limit replica doubled; pair wells on filtered VDD; 1 um tails
      - pkratio 0.14 to 0.49%; worst of 40 samples 1.06%
+   * - L7
+     - The enc bench's leakage was a silent ngspice source, so ENC lacked its shot noise (ss_hot 3993 e).
+     - high
+     - shot noise added from the bench's transfer, also in the model
+     - enc 4070 e at ss_hot on the extracted core, pending
 
 Review of the new preamplifier, references, timing and drawn gain core
 ----------------------------------------------------------------------

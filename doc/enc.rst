@@ -3,15 +3,18 @@ ENC at range 9
 
 ENC is an estimate from .noise, weighted by the shaping that the channel itself applies. The enc
 bench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain
-core, the 50 pF detector and 1 uA of leakage, adds the output buffer's noise through a flipped 0.5 pF
-hold capacitor and the sampled kT/C of that capacitor in quadrature, and divides by the OUT9 peak
-gain from a transient with a 0.1 pC charge. The servo's loop is the only high-pass, so its noise below
+core, the 50 pF detector and 1 uA of leakage, adds the shot noise of that leakage, the output buffer's
+noise through a flipped 0.5 pF hold capacitor and the sampled kT/C of that capacitor in quadrature,
+and divides by the OUT9 peak gain from a transient with a 0.1 pC charge. ngspice current sources are
+silent, so the shot noise (2 q I at IN) is taken to OUT9 through the transfer from the charge input,
+which the ratio of the output and input-referred noise spectra gives. The servo's loop is the only high-pass, so its noise below
 its crossover counts in full. The enc_split bench repeats the OUT9 noise run with a total for every
 device and sums them by block. No transient noise is simulated, and every figure below is an estimate
 from .noise on the schematic.
 
 Each block's share is given as its rms noise at OUT9 and as the charge that would give that voltage at
-the peak. The shares add in quadrature to the ENC.
+the peak. The shares add in quadrature to the ENC. The tables below leave out the shot noise of the
+leakage, which the bench took in after them (Shot noise of the leakage).
 
 .. list-table:: ENC estimate and block shares (schematic, enc and enc_split benches)
    :header-rows: 1
@@ -111,4 +114,41 @@ Since then the output buffer's mirror load moved to low-threshold devices and it
 
 ss_hot misses by 5.9 %, and the row needs 2.0 million e^2 less there. Taken from the buffer alone, that is a cut of 39 % in its rms noise. The enc_split bench does not run with the extracted gain core, whose device names carry no block, so the other shares above are still the schematic ones.
 
-The output buffer then got a cascode on its first-stage output branch and 0.8 pF on its reference diode, which filters that diode's noise before the tail and the output source (ENC, attempt 6). That took ss_hot to 4082 e (CI sign-off run of that design). The gain core then changed for the range delays (design failure note "Range delays set by the current limit and the gain-9 pair"): the second-stage limit runs in deep triode, the input pairs have their wells on a filtered VDD and 1 um tails, and the compensation units are 11.4 um. With it the enc bench gives 3554, 3993, 3472 and 3347 e at tt, ss_hot, ss_cold and ff_cold (signoff sim runs, extracted gain core), so ENC meets 4000 e at the four sign-off corners, at ss_hot by 7 e. The limit change alone gave 3657 e at tt, so most of the 100 e comes from the pairs' wells, their tails and the compensation, but the share of each was not split out, nor the buffer's own share.
+The output buffer then got a cascode on its first-stage output branch and 0.8 pF on its reference diode, which filters that diode's noise before the tail and the output source (ENC, attempt 6). That took ss_hot to 4082 e (CI sign-off run of that design). The gain core then changed for the range delays (design failure note "Range delays set by the current limit and the gain-9 pair"): the second-stage limit runs in deep triode, the input pairs have their wells on a filtered VDD and 1 um tails, and the compensation units are 11.4 um. With it the enc bench, still without the shot noise of the leakage, gave 3554, 3993, 3472 and 3347 e at tt, ss_hot, ss_cold and ff_cold (signoff sim runs, extracted gain core). The limit change alone gave 3657 e at tt, so most of the 100 e comes from the pairs' wells, their tails and the compensation, but the share of each was not split out, nor the buffer's own share.
+
+Shot noise of the leakage
+-------------------------
+
+The 1 uA of leakage carries a shot noise of 0.57 pA per root hertz at IN, which the noiseless current source of the bench left out (ENC bench without the shot noise of the leakage). It adds 713 e at tt and 789 e at ss_hot in quadrature (signoff sim runs of the enc bench, extracted gain core). With it the bench gives:
+
+.. list-table:: ENC estimate with the shot noise of the leakage (extracted gain core, enc bench)
+   :header-rows: 1
+
+   * - Corner
+     - ENC (estimate)
+   * - tt
+     - 3625 e
+   * - ss_hot
+     - 4070 e
+   * - ss_cold
+     - 3557 e
+   * - ff_cold
+     - 3409 e
+   * - ff_hot_low_rc_typical (ff, 1.71 V, 85 C)
+     - 4058 e
+   * - ff_hot_high_rc_typical (ff, 1.89 V, 85 C)
+     - 4030 e
+   * - ff_hot_low_rc_high (ff, 1.71 V, 85 C, resistors and capacitors high)
+     - 4192 e
+   * - ff_hot_high_rc_high (ff, 1.89 V, 85 C, resistors and capacitors high)
+     - 4161 e
+   * - ff_hot_low (ff, 1.71 V, 85 C, resistors and capacitors low)
+     - 3938 e
+   * - ff_hot_high (ff, 1.89 V, 85 C, resistors and capacitors low)
+     - 3913 e
+   * - ss_hot_rc_low
+     - 3861 e
+   * - ff_cold_rc_high
+     - 3650 e
+
+The four sign-off corners come from signoff sim runs of signoff/pumrix.toml and the others from tools/crossings.toml. ENC misses 4000 e at ss_hot by 1.8%, and with fast transistors at 85 C it misses at both supplies with typical and with high resistors and capacitors. The high resistors and capacitors lower the OUT9 peak gain to 1.47 V/pC, against 1.62 to 1.63 V/pC with typical ones, and the noise at OUT9 falls less than the gain. The leakage and the shaping that set the shot noise are fixed by the specification, so the row needs about 0.6 million e^2 less from the front end, the gain-9 stage or the buffer at ss_hot, and 1.6 million at the worst fast hot corner.

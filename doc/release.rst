@@ -6,7 +6,7 @@ A release needs SIGNOFF PASS from ``signoff run --release`` on both configuratio
 Runs
 ----
 
-``signoff run signoff/gain_core.toml --release`` ended SIGNOFF PASS (DRC, LVS, extraction, the core_shape row at four corners and the filter_unit_left_off fault, gain core as drawn). ``signoff run signoff/pumrix.toml --release``, run once on the design as it stands (a build of the CI clone, about 28 minutes on 8 cores), ended SIGNOFF FAIL: 22 of its 24 rows passed, the three planted faults were caught, and the two rows that failed are inl (0.682% at tt, 0.338% at ss_hot) and aggressor (3470 to 3759 e), the two specification rows below. The other items below are open in signoff/pending and are not rows of that configuration.
+``signoff run signoff/gain_core.toml --release`` ended SIGNOFF PASS (DRC, LVS, extraction, the core_shape row at four corners and the filter_unit_left_off fault, gain core as drawn). ``signoff run signoff/pumrix.toml --release``, run once on the design as it stands (a build of the CI clone, about 28 minutes on 8 cores), ended SIGNOFF FAIL: 22 of its 24 rows passed, the three planted faults were caught, and the two rows that failed are inl (0.682% at tt, 0.338% at ss_hot) and aggressor (3470 to 3759 e), the two specification rows below. That run was made before the enc testbench took in the shot noise of the leakage, with which the enc row misses at ss_hot in the CI sign-off run, so enc is open as well. The other items below are open in signoff/pending and are not rows of that configuration.
 
 Specification rows out of reach
 -------------------------------
@@ -31,6 +31,11 @@ These rows are measured and missed, with at least three recorded attempts and th
      - 3470 to 3759 e
      - seven (Supply aggressor, attempts 1 to 7)
      - after the buffer's supply cancellation and the filtered driver rail, the switch wells and the rest of the buffer remain, the bottom-plate drivers on the rail cost hold gain, and a bias amplifier with more headroom raised the error
+
+Specification row open
+----------------------
+
+ENC misses 4000 e at ss_hot (4070 e) and with fast transistors at 85 C (up to 4192 e) since the enc testbench took in the shot noise of the 1 uA leakage (ENC at range 9, Shot noise of the leakage). Its six recorded attempts were made on the estimate without that shot noise, and no analysis shows the row out of reach, so it blocks a release until it is met.
 
 Specification cell not built as specified
 -----------------------------------------

@@ -152,6 +152,10 @@ def sampled_peak(parameters, charge_c, phase):
     return float(np.max(np.abs(np.interp(instants, time, output))))
 
 
+def shot_noise_a_per_rthz(current):
+    return math.sqrt(2 * ELECTRON * current)
+
+
 def peak_volts_per_pc(parameters):
     time, output = pulse_at_out9(parameters, 1e-12)
     return float(np.max(np.abs(output)))

@@ -13,6 +13,7 @@ CHARGE = 0.3e-12
 CHARGE_TIME = 200e-9
 PHASE = 10e-9
 HOLD_CAPACITANCE = 0.5e-12
+LEAKAGE = 1e-6
 AGGRESSOR_HZ = 37e6
 FIT_BAND = (1e3, 3e8)
 STAGE_BAND = (1e4, 3e8)
@@ -30,7 +31,7 @@ xhold3 out3 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xhold1 out1 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 vdetector detector_bias 0 -2
 cdetector in detector_bias 50p
-ileak in detector_bias 1u
+ileak in detector_bias {leakage}
 """
 
 SMALL_SIGNAL = """* pumrix model: block transfer, noise and supply coupling
@@ -140,10 +141,13 @@ def extract(folder, log):
     gain = best_fit(frequency[fit], -stage[fit], "stage")
 
     front = read_wrdata(folder / "front_noise.dat")
-    parallel = density_at(front.scale, front["pre_noise"], 1e5)
+    white = density_at(front.scale, front["pre_noise"], 1e5)
     high = 20e6
     current_high = density_at(front.scale, front["pre_noise"], high)
-    series = np.sqrt(max(current_high ** 2 - parallel ** 2, 0.0)) / (2 * np.pi * high * 50e-12)
+    series = np.sqrt(max(current_high ** 2 - white ** 2, 0.0)) / (2 * np.pi * high * 50e-12)
+
+    # the leakage source is silent in ngspice, so its shot noise joins the white current noise here
+    parallel = float(np.hypot(white, model.shot_noise_a_per_rthz(LEAKAGE)))
 
     total = read_wrdata(folder / "stage_noise.dat")
     probe = 1e6
@@ -178,7 +182,7 @@ def main():
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
-        front = FRONT.format(front_end=ROOT / "spice" / "front_end.spice")
+        front = FRONT.format(front_end=ROOT / "spice" / "front_end.spice", leakage=LEAKAGE)
         log = run_deck(folder, "small_signal", SMALL_SIGNAL.format(
             header=header, netlist=netlist, front=front, aggressor=AGGRESSOR_HZ))
         parameters = extract(folder, log)

@@ -156,10 +156,10 @@ def bank(folder, vdd):
 
 def enc(folder, vdd):
     figures = read_figures(folder / "run.log")
-    front, buffer, gain = need(figures, "noise_out9_v", "noise_buffer_v", "gain_v_per_pc")
+    front, shot, buffer, gain = need(figures, "noise_out9_v", "noise_shot_v", "noise_buffer_v", "gain_v_per_pc")
     hold = measure.sampled_kt_c_volts(HOLD_CAPACITANCE, temperature())
     print(f"noise_hold_v = {hold:.6g}")
-    print(f"enc_e = {measure.enc_electrons([front, hold, buffer], gain):.6g}")
+    print(f"enc_e = {measure.enc_electrons([front, shot, hold, buffer], gain):.6g}")
 
 
 def baseline(folder, vdd):

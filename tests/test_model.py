@@ -141,3 +141,8 @@ def test_best_fit_refuses_an_unstable_transfer():
     growing = model.polynomial_transfer([R_F], [1.0, -2 * TAU, TAU ** 2], frequency)
     with pytest.raises(WaveformError):
         best_fit(frequency, growing, "test")
+
+
+def test_shot_noise_of_one_microampere():
+    assert model.shot_noise_a_per_rthz(1e-6) == pytest.approx(5.6604e-13, rel=1e-3)
+    assert model.shot_noise_a_per_rthz(4e-6) == pytest.approx(2 * model.shot_noise_a_per_rthz(1e-6))

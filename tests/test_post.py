@@ -35,11 +35,25 @@ def test_enc_adds_hold_noise(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    (tmp_path / "run.log").write_text("noise_out9_v = 0\nnoise_buffer_v = 0\ngain_v_per_pc = 1.62\n")
+    (tmp_path / "run.log").write_text("noise_out9_v = 0\nnoise_shot_v = 0\nnoise_buffer_v = 0\ngain_v_per_pc = 1.62\n")
     assert post.main(["enc"]) == 0
     output = capsys.readouterr().out
     enc = float(output.split("enc_e = ")[1])
     assert enc == pytest.approx(91.03e-6 / 1.62 * 6.241509e6, rel=2e-3)
+
+
+def test_enc_adds_the_leakage_shot_noise(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    log = tmp_path / "run.log"
+    log.write_text("noise_out9_v = 0\nnoise_shot_v = 3e-4\nnoise_buffer_v = 0\ngain_v_per_pc = 1.62\n")
+    assert post.main(["enc"]) == 0
+    enc = float(capsys.readouterr().out.split("enc_e = ")[1])
+    assert enc == pytest.approx(np.hypot(3e-4, 91.03e-6) / 1.62 * 6.241509e6, rel=2e-3)
+
+    log.write_text("noise_out9_v = 0\nnoise_buffer_v = 0\ngain_v_per_pc = 1.62\n")
+    assert post.main(["enc"]) == 1
 
 
 def write_wrdata(path, waves):

@@ -11,7 +11,7 @@ from pumrix.waveform import WaveformError, need, read_figures  # noqa: E402
 from results_table import list_table  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
-MODEL_TERMS = (("series", "model, series noise at IN"), ("parallel", "model, parallel noise at IN"),
+MODEL_TERMS = (("series", "model, series noise at IN"), ("parallel", "model, parallel noise at IN with the leakage's shot noise"),
                ("stage", "model, range-9 stage"), ("back_end", "model, back end (hold kT/C only)"),
                (None, "model, total"))
 BLOCKS = (("bias", "bias and references"), ("preamp", "preamp"), ("servo", "servo"), ("gain", "gain core"),
@@ -38,6 +38,7 @@ def enc_table(run, caption):
     rows.append(["enc testbench, OUT9 peak gain"]
                 + [f"{need(bench[corner], 'gain_v_per_pc')[0]:.3f} V/pC" for corner in CORNERS])
     for name, label in (("noise_out9_v", "enc testbench, front end and gain core at OUT9"),
+                        ("noise_shot_v", "enc testbench, shot noise of the 1 uA leakage"),
                         ("noise_buffer_v", "enc testbench, output buffer"), ("noise_hold_v", "enc testbench, hold kT/C")):
         cells = []
         for corner in CORNERS:
