@@ -239,7 +239,7 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - Best figure
    * - pumrix:spec:enc
      - ENC misses the specification's 4000 e at ss_hot, where the shot noise of the 1 uA leakage adds 789 e in quadrature. With fast transistors at 85 C it fails at both supplies, with typical and with high resistors and capacitors. Six attempts are recorded.
-     - 4070 e at ss_hot, 3409 to 3625 e at tt, ss_cold and ff_cold; 4030 to 4192 e with fast transistors at 85 C (extracted gain core)
+     - 4070 e at ss_hot, 3409 to 3625 e at tt, ss_cold and ff_cold; 4030 to 4192 e with fast transistors at 85 C (tools/crossings.toml); extracted gain core
    * - pumrix:spec:inl
      - Range-1 INL misses the specification's 0.3%. The 4 pC peak of PRE comes 1.8 to 3.8 ns later than the 1 pC peak over the corners, while its height stays within 0.4% of proportional, so a fixed sampling phase reads the large charges on a different part of the pulse, and the figure depends on the phase of the charge against the clock. A higher overdrive of the input device removes the shift but takes ENC or preamp_linearity past its limit. Seven attempts are recorded.
      - 0.682% at tt and 0.338% at ss_hot at the sign-off phase, 0.170 to 0.252% at ss_cold and ff_cold (extracted gain core); 0.663 to 0.827% at the worst of five phases on the gain core before its last change
@@ -259,8 +259,8 @@ Each row stands under its key in signoff/pending, and the figures are those of t
      - Design review cases N4, B1 and B2. RESET is asserted at 1.54 ns at tt while bank Y leaves the buffer at 1.69 to 1.93 ns, so the selected capacitor is rewritten towards the park level. The timing that removes the overlap held hold_gain but took channel_charge past 5% at tt with the earlier preamp gain and gain core (4.81% now without it).
      - channel_charge 5.09% at tt with the overlap removed
    * - bench_cpu
-     - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run, the pkratio samples their cap of 1 minute, and preamp_lin and bank their cap of 2 minutes. Every time-out is at least three times the loaded time.
-     - channel 547 to 627 s, inl 528 to 645 s, aggressor 617 to 745 s, pkratio samples 39 to 65 s, preamp_lin 106 to 141 s, bank 145 to 165 s
+     - The channel, inl and aggressor testbenches exceed the plan's CPU cap of 6 minutes per run and bank its cap of 2 minutes. On a more loaded machine the pkratio samples and preamp_lin exceed their caps of 1 and 2 minutes too. Every time-out is at least three times the loaded time.
+     - channel 427 to 511 s, inl 439 to 548 s, aggressor 509 to 611 s, bank 120 to 148 s; pkratio samples up to 65 s and preamp_lin up to 141 s in the CI run before
    * - gain_tail_crossing
      - At ss_hot_rc_low the gain-3 and gain-1 tails sit below the 0.1 V headroom rule; pk_spread still holds there.
      - 0.054 V above V_DSAT (operating point, schematic); pkratio 0.89%, and 1.77% worst of 10 mismatch samples (extracted gain core)

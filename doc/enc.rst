@@ -1,16 +1,16 @@
 ENC at range 9
 ==============
 
-ENC is an estimate from .noise, weighted by the shaping that the channel itself applies. The enc
-bench integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain
-core, the 50 pF detector and 1 uA of leakage, adds the shot noise of that leakage, the output buffer's
-noise through a flipped 0.5 pF hold capacitor and the sampled kT/C of that capacitor in quadrature,
-and divides by the OUT9 peak gain from a transient with a 0.1 pC charge. ngspice current sources are
+ENC is an estimate from .noise, weighted by the shaping that the channel itself applies. The enc bench
+integrates the output noise density at OUT9 from 1 kHz to 10 GHz with the front end, the gain core, the
+50 pF detector and 1 uA of leakage, adds the shot noise of that leakage, the output buffer's noise
+through a flipped 0.5 pF hold capacitor and the sampled kT/C of that capacitor in quadrature, and
+divides by the OUT9 peak gain from a transient with a 0.1 pC charge. ngspice current sources are
 silent, so the shot noise (2 q I at IN) is taken to OUT9 through the transfer from the charge input,
-which the ratio of the output and input-referred noise spectra gives. The servo's loop is the only high-pass, so its noise below
-its crossover counts in full. The enc_split bench repeats the OUT9 noise run with a total for every
-device and sums them by block. No transient noise is simulated, and every figure below is an estimate
-from .noise on the schematic.
+which the ratio of the output and input-referred noise spectra gives. The servo's loop is the only
+high-pass, so its noise below its crossover counts in full. The enc_split bench repeats the OUT9 noise
+run with a total for every device and sums them by block. No transient noise is simulated, and every
+figure below is an estimate from .noise, on the schematic unless it names the extracted gain core.
 
 Each block's share is given as its rms noise at OUT9 and as the charge that would give that voltage at
 the peak. The shares add in quadrature to the ENC. The tables below leave out the shot noise of the

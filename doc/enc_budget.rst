@@ -13,11 +13,11 @@
      - 1931 e
      - 1705 e
      - 1690 e
-   * - model, parallel noise at IN
-     - 2091 e
-     - 2201 e
-     - 2013 e
-     - 2128 e
+   * - model, parallel noise at IN with the leakage's shot noise
+     - 2208 e
+     - 2338 e
+     - 2155 e
+     - 2224 e
    * - model, range-9 stage
      - 2159 e
      - 2445 e
@@ -29,10 +29,10 @@
      - 359 e
      - 299 e
    * - model, total
-     - 3502 e
-     - 3837 e
-     - 3386 e
-     - 3411 e
+     - 3574 e
+     - 3917 e
+     - 3472 e
+     - 3471 e
    * - enc testbench, OUT9 peak gain
      - 1.658 V/pC
      - 1.504 V/pC
@@ -43,6 +43,11 @@
      - 0.901 mV, 3738 e
      - 0.789 mV, 3265 e
      - 0.913 mV, 3143 e
+   * - enc testbench, shot noise of the 1 uA leakage
+     - 0.189 mV, 713 e
+     - 0.190 mV, 789 e
+     - 0.186 mV, 772 e
+     - 0.188 mV, 647 e
    * - enc testbench, output buffer
      - 0.313 mV, 1178 e
      - 0.324 mV, 1343 e
@@ -54,7 +59,7 @@
      - 0.087 mV, 360 e
      - 0.087 mV, 299 e
    * - enc testbench, ENC (estimate)
-     - 3554 e
-     - 3993 e
-     - 3472 e
-     - 3347 e
+     - 3625 e
+     - 4070 e
+     - 3557 e
+     - 3409 e

@@ -61,7 +61,7 @@ These items are open without three recorded attempts, or are not limits at all, 
    * - review_reset_order (N4, B1, B2)
      - the flip and reset timing that removes the overlap, once the range-1 gain is centred on the conversion formula in the gain core
    * - bench_cpu
-     - channel, inl and aggressor runs under the plan's CPU caps
+     - channel, inl, aggressor and bank runs under the plan's CPU caps
    * - gain_tail_crossing, servo_hot_crossing, bias_amplifier_headroom, buffer_cascode_crossing
      - 0.1 V above V_DSAT at the crossing corners; bias_amplifier_headroom has three recorded attempts, the others none
    * - hold_gain_hot_crossing, preamp_lin_crossings, channel_crossings

@@ -39,18 +39,18 @@
      - <= 4000
      - e
      - extracted gain core
-     - 3554
-     - 3993
-     - 3472
-     - 3347
+     - 3625
+     - 4070 (missed)
+     - 3557
+     - 3409
    * - enc_stretch (stretch)
      - <= 3000
      - e
      - extracted gain core
-     - 3554 (missed)
-     - 3993 (missed)
-     - 3472 (missed)
-     - 3347 (missed)
+     - 3625 (missed)
+     - 4070 (missed)
+     - 3557 (missed)
+     - 3409 (missed)
    * - inl
      - <= 0.3
      - %

@@ -23,8 +23,8 @@ Every figure below is from the sign-off run of the CI script on a clean clone, 2
 | channel_charge | <= 5 | % | extracted gain core | 4.809 |  |  |  |
 | channel_ranges | <= 0 | count | extracted gain core | 0 | 0 | 0 | 0 |
 | power | <= 30 | mW | extracted gain core | 19.47 |  |  |  |
-| enc | <= 4000 | e | extracted gain core | 3554 | 3993 | 3472 | 3347 |
-| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3554 (missed) | 3993 (missed) | 3472 (missed) | 3347 (missed) |
+| enc | <= 4000 | e | extracted gain core | 3625 | 4070 (missed) | 3557 | 3409 |
+| enc_stretch (stretch) | <= 3000 | e | extracted gain core | 3625 (missed) | 4070 (missed) | 3557 (missed) | 3409 (missed) |
 | inl | <= 0.3 | % | extracted gain core | 0.6823 (missed) | 0.3384 (missed) | 0.2522 | 0.1701 |
 | pk_spread | <= 2 | % | extracted gain core | 0.1372 | 0.2206 | 0.4904 | 0.3786 |
 | pk_spread_mismatch | <= 2 | % | extracted gain core | 0.9202 worst of 10 | 0.6321 worst of 10 | 0.9385 worst of 10 | 1.061 worst of 10 |
@@ -101,25 +101,25 @@ Python packages (numpy, pytest, matplotlib) come from PyPI into build/venv.
 
 ## Bench run times
 
-Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-22 (8 runs at a time on 8 cores, with three runs of the crossing corners beside it for part of the time), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so do the longest pkratio samples and the preamp_lin and bank benches, which stands in signoff/pending. An earlier CI run on a more loaded machine took up to 1.6 times as long, and every bench's time-out is at least three times its time in that run. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took about 30 minutes. The preamp_supply, enc_split and power_split benches carry no row, so the sign-off run does not run them; the supply coupling, ENC shares and power by block in the Preamplifier linearity and ENC documents and the datasheet come from runs of their own, named there.
+Wall-clock seconds of each single-threaded run in the sign-off run of the CI script on a clean clone, 2026-12-22 (8 runs at a time on 8 cores, with nothing else running), written by tools/bench_times.py from the times of the run folders' deck and log. The plan's caps are 6 minutes for channel, inl and aggressor, 1 minute for each pkratio sample and 2 minutes for the others. In this run the channel, inl and aggressor benches exceed theirs (the aggressor bench simulates two channels), and so does the bank bench, which stands in signoff/pending. In the CI run before it, with three runs of the crossing corners beside it for part of the time, the longest pkratio samples (65 s) and the preamp_lin bench (141 s) exceeded theirs too. An earlier CI run on a more loaded machine took up to 1.6 times as long as that one, and every bench's time-out is at least three times its time in that run. The logic, flow and model commands are not timed here; in a run of their own at tt the flow took 95 s, the model 79 s and the logic bench 1 s. The whole CI script took about 30 minutes. The preamp_supply, enc_split and power_split benches carry no row, so the sign-off run does not run them; the supply coupling, ENC shares and power by block in the Preamplifier linearity and ENC documents and the datasheet come from runs of their own, named there.
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| aggressor | 745 s | 617 s | 644 s | 740 s |
-| bank | 164 s | 145 s | 148 s | 165 s |
-| baseline | 18 s | 8 s | 12 s | 9 s |
-| buffer_loop | 1 s | 1 s | 1 s | 0 s |
-| channel | 627 s | 549 s | 547 s | 599 s |
-| enc | 90 s | 73 s | 82 s | 77 s |
+| aggressor | 605 s | 509 s | 517 s | 611 s |
+| bank | 148 s | 120 s | 123 s | 135 s |
+| baseline | 8 s | 8 s | 9 s | 9 s |
+| buffer_loop | 0 s | 0 s | 0 s | 0 s |
+| channel | 485 s | 436 s | 427 s | 511 s |
+| enc | 49 s | 56 s | 57 s | 54 s |
 | flow |  |  |  |  |
-| gain_loop | 15 s | 11 s | 12 s | 12 s |
-| inl | 645 s | 528 s | 597 s | 638 s |
+| gain_loop | 9 s | 9 s | 11 s | 9 s |
+| inl | 548 s | 439 s | 463 s | 494 s |
 | logic |  |  |  |  |
 | model |  |  |  |  |
-| pkratio | 45 s, samples 43 to 65 s | 43 s, samples 42 to 56 s | 41 s, samples 41 to 58 s | 50 s, samples 39 to 52 s |
-| preamp_lin | 116 s | 141 s | 138 s | 106 s |
-| preamp_loop | 56 s | 62 s | 61 s | 54 s |
-| servo_loop | 15 s | 9 s | 14 s | 14 s |
-| settle | 70 s | 73 s | 61 s | 92 s |
-| startup | 2 s | 1 s | 2 s | 3 s |
+| pkratio | 43 s, samples 28 to 49 s | 29 s, samples 33 to 54 s | 33 s, samples 37 to 44 s | 54 s, samples 27 to 52 s |
+| preamp_lin | 71 s | 73 s | 68 s | 64 s |
+| preamp_loop | 35 s | 32 s | 39 s | 33 s |
+| servo_loop | 8 s | 8 s | 9 s | 8 s |
+| settle | 55 s | 64 s | 59 s | 51 s |
+| startup | 1 s | 2 s | 1 s | 1 s |
 | core_shape | 67 s | 69 s | 66 s | 67 s |
