@@ -5,16 +5,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bench_lines import let_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def probe_formula(bench):
-    """The current-ratio and loop-gain lines of a loop bench, as the bench writes them."""
-    lines = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
-             if re.match(r"let (current_ratio|loop) = ", line)]
-    if len(lines) != 2:
-        raise ValueError(f"{bench} has no current_ratio and loop lines")
-    return "\n".join(lines)
+    return let_lines(bench, ("current_ratio", "loop"))
 
 
 def known_loop(frequency):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from bench_lines import let_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # 1 uA through 10 kohm with 1 pF: 2 q I R / (4 C) at the output
@@ -12,12 +14,7 @@ KNOWN_SHOT_V = math.sqrt(2 * 1.602177e-19 * 1e-6 * 1e4 / (4 * 1e-12))
 
 
 def shot_formula(bench):
-    """The shot-noise lines of a noise bench, as the bench writes them."""
-    lines = [line for line in (ROOT / "benches" / bench).read_text().splitlines()
-             if re.match(r"let (leakage|transfer|shot_density|shot_power|shot) = ", line)]
-    if len(lines) != 5:
-        raise ValueError(f"{bench} has no shot-noise lines")
-    return "\n".join(lines)
+    return let_lines(bench, ("leakage", "transfer", "shot_density", "shot_power", "shot"))
 
 
 def run_shot(tmp_path, formula):
